@@ -1,0 +1,16 @@
+* buffer: source followers into the mixer input
+.subckt buffer vdd vss inp inn outp outn ibias
+
+* followers; long L keeps gm flat against the output swing
+XM1 vdd inp outp vss sg13_lv_nmos w=20u l=0.5u ng=4 ad=5.8p as=5.8p pd=22.4u ps=22.4u
+XM2 vdd inn outn vss sg13_lv_nmos w=20u l=0.5u ng=4 ad=5.8p as=5.8p pd=22.4u ps=22.4u
+
+* sinks, 1:10 from the bias block
+XMT0 ibias ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=2.6u ps=2.6u
+XMT1 outp ibias vss vss sg13_lv_nmos w=20u l=1u ng=4 ad=5.8p as=5.8p pd=22.4u ps=22.4u
+XMT2 outn ibias vss vss sg13_lv_nmos w=20u l=1u ng=4 ad=5.8p as=5.8p pd=22.4u ps=22.4u
+
+* wire
+CW1 outp vss 20f
+CW2 outn vss 20f
+.ends
