@@ -1,0 +1,103 @@
+"""Figures taken from simulated sweeps."""
+import math
+
+import numpy as np
+
+WANTED_HZ = 40e6
+IMAGE_HZ = 36e6
+
+
+def _sweep(freqs, values):
+    freqs = np.asarray(freqs, dtype=float)
+    values = np.asarray(values)
+    if freqs.ndim != 1 or freqs.shape != values.shape:
+        raise ValueError("frequencies and values must be equal-length vectors")
+    if len(freqs) < 3:
+        raise ValueError("a sweep needs three points or more")
+    if not (np.all(np.isfinite(freqs)) and np.all(np.isfinite(values))):
+        raise ValueError("the sweep holds a value that is not a number")
+    if np.any(np.diff(freqs) <= 0):
+        raise ValueError("frequencies must rise")
+    return freqs, values
+
+
+def least_gain_hz(freqs, gains):
+    """Frequency of least gain, refined by a parabola through the three lowest points in dB."""
+    freqs, gains = _sweep(freqs, np.abs(gains))
+    index = int(np.argmin(gains))
+    if index in (0, len(gains) - 1):
+        raise ValueError("the least gain lies at an end of the sweep")
+    db = 20 * np.log10(np.maximum(gains[index - 1:index + 2], 1e-300))
+    f = freqs[index - 1:index + 2]
+    a, b, _ = np.polyfit(f - f[1], db, 2)
+    if a <= 0:
+        return float(f[1])
+    return float(f[1] - b / (2 * a))
+
+
+def gain_at(freqs, gains, frequency):
+    """Magnitude at one frequency, interpolated in the sweep."""
+    freqs, gains = _sweep(freqs, np.abs(gains))
+    if not freqs[0] <= frequency <= freqs[-1]:
+        raise ValueError(f"{frequency:g} Hz lies outside the sweep")
+    return float(np.interp(frequency, freqs, gains))
+
+
+def image_rejection_db(freqs, gains, wanted=WANTED_HZ, image=IMAGE_HZ):
+    return 20 * math.log10(gain_at(freqs, gains, wanted) / gain_at(freqs, gains, image))
+
+
+def notch_error_pct(notch_hz, image=IMAGE_HZ):
+    return 100 * (notch_hz - image) / image
+
+
+def tian_loop_gain(v_voltage, i_voltage, v_current, i_current):
+    """Loop gain from the two runs of a Tian probe.
+
+    The probe's voltage source has + on the loop's input side (node x) and - on the side that
+    drives it; the current source pushes into x. Each run gives v(x) and the current through the
+    voltage source from + to -: the first run injects 1 V, the second 1 A.
+    """
+    v1, i1, v2, i2 = (np.asarray(a, dtype=complex) for a in (v_voltage, i_voltage, v_current, i_current))
+    return -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
+
+
+def phase_margin_deg(freqs, loop):
+    """180 degrees plus the loop's phase where its magnitude first falls through one."""
+    freqs, loop = _sweep(freqs, np.asarray(loop, dtype=complex))
+    magnitude = np.abs(loop)
+    if magnitude[0] <= 1:
+        raise ValueError("the loop gain is below one at the start of the sweep")
+    below = np.nonzero(magnitude <= 1)[0]
+    if len(below) == 0:
+        raise ValueError("the loop gain never falls through one in the sweep")
+    k = int(below[0])
+    phase = np.unwrap(np.angle(loop))
+    # the phase is taken relative to its low-frequency value, which is 0 for a negative-feedback loop
+    phase = phase - 2 * np.pi * np.round(phase[0] / (2 * np.pi))
+    x = (0 - np.log(magnitude[k - 1])) / (np.log(magnitude[k]) - np.log(magnitude[k - 1]))
+    crossing = phase[k - 1] + x * (phase[k] - phase[k - 1])
+    return float(180 + np.degrees(crossing))
+
+
+def q_factor(freqs, impedance):
+    """Q of a resonance from its impedance: peak over the half-power width.
+
+    The sign is that of the real part at the peak, so a resonance whose poles lie in the right
+    half plane, which shows a negative resistance there, gives a negative Q.
+    """
+    freqs, impedance = _sweep(freqs, np.asarray(impedance, dtype=complex))
+    magnitude = np.abs(impedance)
+    k = int(np.argmax(magnitude))
+    if k in (0, len(freqs) - 1):
+        raise ValueError("the peak lies at an end of the sweep")
+    half = magnitude[k] / math.sqrt(2)
+    low = np.nonzero(magnitude[:k] <= half)[0]
+    high = np.nonzero(magnitude[k:] <= half)[0]
+    if len(low) == 0 or len(high) == 0:
+        raise ValueError("the half-power points lie outside the sweep")
+    i, j = int(low[-1]), k + int(high[0])
+    f_low = np.interp(half, [magnitude[i], magnitude[i + 1]], [freqs[i], freqs[i + 1]])
+    f_high = np.interp(half, [magnitude[j], magnitude[j - 1]], [freqs[j], freqs[j - 1]])
+    q = freqs[k] / (f_high - f_low)
+    return float(math.copysign(q, impedance[k].real))
