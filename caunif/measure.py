@@ -68,13 +68,13 @@ def phase_margin_deg(freqs, loop):
     magnitude = np.abs(loop)
     if magnitude[0] <= 1:
         raise ValueError("the loop gain is below one at the start of the sweep")
+    if loop[0].real <= 0:
+        raise ValueError("the loop is not negative feedback at the start of the sweep")
     below = np.nonzero(magnitude <= 1)[0]
     if len(below) == 0:
         raise ValueError("the loop gain never falls through one in the sweep")
     k = int(below[0])
     phase = np.unwrap(np.angle(loop))
-    # the phase is taken relative to its low-frequency value, which is 0 for a negative-feedback loop
-    phase = phase - 2 * np.pi * np.round(phase[0] / (2 * np.pi))
     x = (0 - np.log(magnitude[k - 1])) / (np.log(magnitude[k]) - np.log(magnitude[k - 1]))
     crossing = phase[k - 1] + x * (phase[k] - phase[k - 1])
     return float(180 + np.degrees(crossing))
@@ -101,3 +101,35 @@ def q_factor(freqs, impedance):
     f_high = np.interp(half, [magnitude[j], magnitude[j - 1]], [freqs[j], freqs[j - 1]])
     q = freqs[k] / (f_high - f_low)
     return float(math.copysign(q, impedance[k].real))
+
+
+def tone_amplitudes(times, values, frequencies, window):
+    """Amplitudes of the given tones over the last `window` seconds of a transient.
+
+    The window must hold a whole number of periods of every tone, so a plain DFT on a
+    uniform resampling needs no taper.
+    """
+    times, values = _sweep(times, values)
+    if window <= 0 or times[-1] - times[0] < window:
+        raise ValueError("the transient is shorter than the analysis window")
+    points = 8192
+    grid = times[-1] - window + window * np.arange(points) / points
+    samples = np.interp(grid, times, values)
+    amplitudes = []
+    for frequency in frequencies:
+        cycles = frequency * window
+        if abs(cycles - round(cycles)) > 1e-6:
+            raise ValueError(f"{frequency:g} Hz does not fit the window a whole number of times")
+        phasor = np.exp(-2j * np.pi * frequency * (grid - grid[0]))
+        amplitudes.append(float(2 * abs(np.mean(samples * phasor))))
+    return amplitudes
+
+
+def im3_dbc(times, values, low_tone, high_tone, window):
+    """Worse third-order product against its neighbouring tone, in dBc."""
+    low_product = 2 * low_tone - high_tone
+    high_product = 2 * high_tone - low_tone
+    a_low, a_high, p_low, p_high = tone_amplitudes(
+        times, values, [low_tone, high_tone, low_product, high_product], window
+    )
+    return 20 * math.log10(max(p_low / a_low, p_high / a_high))

@@ -89,6 +89,12 @@ def test_phase_margin_worsens_with_a_lower_second_pole():
     assert narrow < wide - 20
 
 
+def test_phase_margin_refuses_positive_feedback():
+    freqs = np.logspace(3, 10, 201)
+    with pytest.raises(ValueError):
+        measure.phase_margin_deg(freqs, -single_pole_loop(freqs, 100, [1e4, 1e7]))
+
+
 def test_phase_margin_needs_a_crossing():
     freqs = np.logspace(3, 5, 50)
     with pytest.raises(ValueError):
@@ -118,3 +124,31 @@ def test_q_needs_its_half_power_points():
     freqs = np.linspace(39.9e6, 40.1e6, 21)
     with pytest.raises(ValueError):
         measure.q_factor(freqs, resonator(freqs, 40e6, 20))
+
+
+def two_tones(im3_low, im3_high, step=0.05e-9):
+    times = np.arange(0, 4e-6, step)
+    w = 2 * np.pi * times
+    signal = 0.1 * np.sin(w * 39.5e6) + 0.1 * np.sin(w * 40.5e6 + 0.3)
+    signal += im3_low * np.sin(w * 38.5e6 + 1.0) + im3_high * np.sin(w * 41.5e6 - 0.4)
+    return times, signal
+
+
+def test_im3_of_a_known_product():
+    times, signal = two_tones(1e-3, 1e-4)
+    assert measure.im3_dbc(times, signal, 39.5e6, 40.5e6, 2e-6) == pytest.approx(-40, abs=0.1)
+
+
+def test_im3_takes_the_worse_side_in_either_order():
+    times, signal = two_tones(1e-4, 1e-3)
+    assert measure.im3_dbc(times, signal, 39.5e6, 40.5e6, 2e-6) == pytest.approx(-40, abs=0.1)
+    times, signal = two_tones(2e-4, 1e-4)
+    assert measure.im3_dbc(times, signal, 39.5e6, 40.5e6, 2e-6) == pytest.approx(-54, abs=0.1)
+
+
+def test_im3_refuses_a_short_or_misfit_window():
+    times, signal = two_tones(1e-3, 1e-3)
+    with pytest.raises(ValueError):
+        measure.im3_dbc(times, signal, 39.5e6, 40.5e6, 5e-6)
+    with pytest.raises(ValueError):
+        measure.im3_dbc(times, signal, 39.5e6, 40.5e6, 1.3e-6)

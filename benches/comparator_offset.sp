@@ -1,0 +1,111 @@
+Comparator residual offset after auto-zero
+
+* One search trial is 32 clock cycles with az high over the first 8.
+* The test input is a 36 MHz sine whose peak reaches the latch at a
+* decision edge. Its amplitude ramps over decision edges 13 to 32, so
+* the edge where cmp flips gives the trip amplitude. A second trial
+* repeats the ramp over a narrow span around the first estimate.
+
+.param per=27.7778n t0=20n
+.param taz={t0+7.5*per+0.5n}
+.param ta={t0+12*per} tb={t0+31*per}
+.param center=0 span=8m phase=90 azinit=1 enable=1 ibias=10u
+
+* supplies and controls
+Vdd vdd 0 {vdd}
+Ib vdd ibias {ibias}
+Ven en 0 {enable*vdd}
+Vaz az 0 PWL(0 {azinit*vdd} 1n {vdd} {taz} {vdd} {taz+0.2n} 0)
+Vclk clk 0 PULSE(0 {vdd} {t0-0.1n} 0.2n 0.2n {per/2-0.2n} {per})
+
+* test input, 0.35 V common mode through 5 kOhm per side
+Bsp sp 0 V=0.35+0.5*({center}+{span}*(min(max((time-{ta})/({tb}-{ta}),0),1)-0.5))*sin(2*pi*36meg*(time-{t0})+{phase}*pi/180)
+Bsn sn 0 V=0.35-0.5*({center}+{span}*(min(max((time-{ta})/({tb}-{ta}),0),1)-0.5))*sin(2*pi*36meg*(time-{t0})+{phase}*pi/180)
+Vacp sp sp1 dc 0 ac 0.5
+Vacn sn sn1 dc 0 ac -0.5
+Rp sp1 inp 5k
+Rn sn1 inn 5k
+
+X1 vdd 0 inp inn clk az en ibias cmp comparator
+
+.control
+set num_threads=1
+
+* small-signal path at 36 MHz with auto-zero released
+alterparam azinit=0
+reset
+op
+ac lin 1 36meg 36meg
+let pin = v(inp)-v(inn)
+let lead = (v(x1.ap)-v(x1.an))/pin
+let pre = -(v(x1.op)-v(x1.on))/(v(x1.gp)-v(x1.gn))
+let path = -(v(x1.lp)-v(x1.ln))
+let lead_deg = ph(lead)*180/pi
+let preamp_gain = mag(pre)
+let preamp_deg = ph(pre)*180/pi
+let pin_gain = mag(pin)
+let align = 90-ph(path)*180/pi
+echo "lead_phase_deg = $&lead_deg"
+echo "preamp_gain = $&preamp_gain"
+echo "preamp_phase_deg = $&preamp_deg"
+set pin_gain = "$&pin_gain"
+set align = "$&align"
+
+* coarse trial over 8 mV, then a fine one over 0.8 mV around its estimate
+alterparam phase = $align
+alterparam azinit = 1
+set trip = 0
+set valid = 1
+foreach span 8e-3 0.8e-3
+  alterparam center = $trip
+  alterparam span = $span
+  reset
+  tran 50p 900n
+  let half = mean(v(vdd))/2
+  let zeros = 0
+  let k = 12
+  while k < 32
+    let tk = 20n + (k+0.5)*27.7778n
+    let window = (time gt tk-1n)*(time lt tk+1n)
+    let decision = mean(window*v(cmp))/mean(window)
+    if decision < half
+      let zeros = zeros + 1
+    end
+    let k = k + 1
+  end
+  if zeros = 0
+    set valid = 0
+  end
+  if zeros = 20
+    set valid = 0
+  end
+  let trip = $trip - $span/2 + (zeros-0.5)*$span/19
+  set trip = "$&trip"
+end
+
+* supply current over the last trial, from the charge drawn
+let charge = integ(i(Vdd))
+let window = (time gt 100n)*(time lt 100.4n)
+let q1 = mean(window*charge)/mean(window)
+let window = (time gt 876.5n)*(time lt 876.9n)
+let q2 = mean(window*charge)/mean(window)
+let idd = -(q2-q1)/776.5n*1e6
+set idd = "$&idd"
+
+* power-down, with the bias source off as well
+alterparam enable=0
+alterparam ibias=0
+reset
+op
+let idd_off = -i(Vdd)*1e6
+
+if $valid = 1
+  let offset = $trip*$pin_gain*1000
+  echo "offset_mv = $&offset"
+else
+  echo "trip point outside the coarse ramp"
+end
+echo "idd_ua = $idd"
+echo "idd_off_ua = $&idd_off"
+.endc
+.end

@@ -1,0 +1,19 @@
+* im3: two tones of 20 mVpp differential at 39.5 and 40.5 MHz after the trim search
+.include circuits/gyrator.sp
+.include circuits/caunif.sp
+.include benches/fixture.inc
+
+* both tones are off during the search, which runs in .ac
+Vs sp mid dc 0 ac 1 sin(0 10m 39.5e6)
+Vs2 mid sn dc 0 sin(0 10m 40.5e6)
+
+.include benches/trim.ctl
+
+.control
+set wr_singlescale
+save v(outp) v(outn)
+tran 0.1n 4.5u 0 0.1n
+let out = v(outp) - v(outn)
+wrdata im3.txt out
+.endc
+.end

@@ -1,0 +1,184 @@
+"""Calibration bench: the search logic trims the whole filter on the 36 MHz pilot.
+
+A transient of the transistor netlist runs with the logic co-simulated in Icarus until `done`
+rises; the code found is then held and an .ac run of the same netlist gives the notch and the
+image rejection.
+"""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from caunif import measure, spice
+
+ROOT = spice.ROOT
+PILOT_HZ = 36e6
+PERIOD = 1 / PILOT_HZ
+STOP_US = 18
+CODE_BITS = ["d0", "d1", "d2", "d3", "d4", "d5", "d6"]
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+TRANSIENT = """\
+* calibration transient with the search logic in Icarus
+.include {header}
+.include {netlist}
+.include {stdcells}
+.include {root}/circuits/gyrator.sp
+.include {root}/circuits/caunif.sp
+.options method=gear reltol=1e-4
+
+Vdd vdd 0 {{vdd}}
+
+* 200 mVpp pilot from a 100 ohm source, through the package pins
+Vpilotp sp 0 sin(0 0.05 {pilot} 0 0 0)
+Vpilotn sn 0 sin(0 -0.05 {pilot} 0 0 0)
+Rsp sp a1 50
+Rsn sn a2 50
+Rpin1 a1 c1 0.0247
+Rpin2 a2 c2 0.0247
+Lpin1 c1 b1 3.15n
+Lpin2 c2 b2 3.15n
+Cpin1 b1 0 0.66p
+Cpin2 b2 0 0.66p
+Cac1 b1 inp 10n
+Cac2 b2 inn 10n
+
+* clock, rising edge centred on each rising zero crossing of the pilot
+Vclk clkd 0 pulse(0 {{vdd}} {edge} 0.2n 0.2n {high} {period})
+Rclk clkd clk 50
+
+* logic pins
+Vrst rstd 0 pwl(0 0 40n 0 40.2n {{vdd}})
+Vstart startd 0 {{vdd}}
+Vlow low 0 0
+
+XDUT vdd 0 inp inn outp outn clk cmp d0 d1 d2 d3 d4 d5 d6 dhalf daz den caunif
+
+* mixer-input model
+Rmix outp outn 10k
+Cmix1 outp 0 1p
+Cmix2 outn 0 1p
+
+* search logic; the instance lists each vector from its top bit down
+Abridge_in [ low low low low low low low low cmp startd rstd clk ]
++ [ dci6 dci5 dci4 dci3 dci2 dci1 dci0 dmanual dcmp dstart drst dclk ] to_logic
+.model to_logic adc_bridge(in_low={threshold} in_high={threshold} rise_delay=1p fall_delay=1p)
+Asearch [ dci6 dci5 dci4 dci3 dci2 dci1 dci0 dmanual dcmp dstart drst dclk ]
++ [ ddone den_l daz_l dhalf_l dc6 dc5 dc4 dc3 dc2 dc1 dc0 ] search
+.model search d_cosim simulation="ivlng" sim_args=["search.vvp"] delay=10p
+Abridge_out [ ddone den_l daz_l dhalf_l dc6 dc5 dc4 dc3 dc2 dc1 dc0 ]
++ [ done den daz dhalf d6 d5 d4 d3 d2 d1 d0 ] to_pins
+.model to_pins dac_bridge(out_low=0 out_high={vdd_value} out_undef={threshold} t_rise=50p t_fall=50p)
+
+.control
+set num_threads=1
+save v(done) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(dhalf) v(cmp) v(daz) v(den)
+stop when v(done) > {threshold}
+tran 0.1n {stop}u 0 0.1n
+let last = length(v(done)) - 1
+let finished = v(done)[last] > {threshold}
+let code = 0
+{code_lines}
+let stop_us = time[last] * 1e6
+echo "finished = $&finished"
+echo "code = $&code"
+echo "search_us = $&stop_us"
+.endc
+.end
+"""
+
+AC = """\
+* calibration .ac at the code held by the logic
+.include {header}
+.include {netlist}
+.include {stdcells}
+.include {root}/circuits/gyrator.sp
+.include {root}/circuits/caunif.sp
+.include {root}/benches/fixture.inc
+
+Vs sp sn dc 0 ac 1
+
+.control
+set num_threads=1
+alterparam code = {code}
+alterparam half = 1
+reset
+ac lin 1601 30e6 46e6
+let gain = mag((v(outp)-v(outn))/(v(a1)-v(a2)))
+wrdata gain.txt gain
+.endc
+.end
+"""
+
+
+def code_lines(threshold):
+    return "\n".join(
+        f"let code = code + {2**bit} * (v({name})[last] > {threshold})" for bit, name in enumerate(CODE_BITS)
+    )
+
+
+def build_logic(folder):
+    subprocess.run(
+        ["iverilog", "-g2012", "-o", str(folder / "search.vvp"),
+         str(ROOT / "rtl/search_cosim.sv"), str(ROOT / "rtl/search.sv")],
+        check=True,
+    )
+
+
+def transient(folder, vdd, paths):
+    deck = TRANSIENT.format(
+        **paths,
+        pilot=PILOT_HZ,
+        edge=f"{PERIOD - 0.1e-9:.6e}",
+        high=f"{PERIOD / 2 - 0.2e-9:.6e}",
+        period=f"{PERIOD:.6e}",
+        threshold=vdd / 2,
+        vdd_value=vdd,
+        stop=STOP_US,
+        code_lines=code_lines(vdd / 2),
+    )
+    (folder / "transient.sp").write_text(deck)
+    found = spice.figures(spice.run("transient.sp", folder))
+    if spice.one(found, "finished") != 1:
+        raise spice.SimulationError(f"done did not rise within {STOP_US} us")
+    return int(spice.one(found, "code")), spice.one(found, "search_us")
+
+
+def held_code_sweep(folder, code, paths):
+    (folder / "ac.sp").write_text(AC.format(**paths, code=code))
+    spice.run("ac.sp", folder)
+    data = np.loadtxt(folder / "gain.txt")
+    if data.ndim != 2 or data.shape[1] < 2:
+        raise spice.SimulationError("gain.txt does not hold a sweep")
+    return data[:, 0], data[:, 1]
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    paths = {
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "stdcells": Path(os.environ["PDK_ROOT"]) / STDCELLS,
+        "root": ROOT,
+    }
+    build_logic(folder)
+    code, search_us = transient(folder, vdd, paths)
+    freqs, gains = held_code_sweep(folder, code, paths)
+    notch = measure.least_gain_hz(freqs, gains)
+    print(f"code = {code}")
+    print(f"search_us = {search_us:.3f}")
+    print(f"notch_mhz = {notch / 1e6:.4f}")
+    print(f"notch_error_pct = {measure.notch_error_pct(notch):.4f}")
+    print(f"ir_db = {measure.image_rejection_db(freqs, gains):.3f}")
+    print(f"gain_db = {20 * np.log10(measure.gain_at(freqs, gains, measure.WANTED_HZ)):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, subprocess.CalledProcessError, ValueError, OSError) as error:
+        print(f"calibration failed: {error}", file=sys.stderr)
+        sys.exit(1)
