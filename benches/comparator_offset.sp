@@ -21,8 +21,8 @@ Vclk clk 0 PULSE(0 {vdd} {t0-0.1n} 0.2n 0.2n {per/2-0.2n} {per})
 * test input, 0.35 V common mode through 5 kOhm per side
 Bsp sp 0 V=0.35+0.5*({center}+{span}*(min(max((time-{ta})/({tb}-{ta}),0),1)-0.5))*sin(2*pi*36meg*(time-{t0})+{phase}*pi/180)
 Bsn sn 0 V=0.35-0.5*({center}+{span}*(min(max((time-{ta})/({tb}-{ta}),0),1)-0.5))*sin(2*pi*36meg*(time-{t0})+{phase}*pi/180)
-Vacp sp sp1 dc 0 ac 0.5
-Vacn sn sn1 dc 0 ac -0.5
+Vacp sp1 sp dc 0 ac 0.5
+Vacn sn1 sn dc 0 ac -0.5
 Rp sp1 inp 5k
 Rn sn1 inn 5k
 

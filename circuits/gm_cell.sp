@@ -22,8 +22,12 @@ XMP1 outn pref vdd vdd sg13_lv_pmos w=100u l=1u ng=20 ad=29p as=29p pd=112u ps=1
 XMP2 outp pref vdd vdd sg13_lv_pmos w=100u l=1u ng=20 ad=29p as=29p pd=112u ps=112u
 
 * negative-conductance pair, long devices at a few uA
+* Its tail falls as the code rises, so the net loss follows gm and Q stays flat over the codes.
 XMN0 ineg ineg vss vss sg13_lv_nmos w=10u l=2u ng=2 ad=2.9p as=2.9p pd=11.2u ps=11.2u
-XMN1 sneg ineg vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=2.6u ps=2.6u
+XMN4 nsub lad vdd vdd sg13_lv_pmos w=2.4u l=1u ng=1 ad=0.7p as=0.7p pd=3u ps=3u
+XMN5 nsub ineg vss vss sg13_lv_nmos w=1.35u l=2u ng=1 ad=0.39p as=0.39p pd=2u ps=2u
+XMN6 nsub nsub vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=4.6u ps=4.6u
+XMN1 sneg nsub vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=4.6u ps=4.6u
 XMN2 outn outp sneg vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=2.6u ps=2.6u
 XMN3 outp outn sneg vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=2.6u ps=2.6u
 

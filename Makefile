@@ -1,0 +1,29 @@
+# Caunif: build the logic, run the calibration at typical, or run everything CI runs
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all rtl calibration test pytest signoff pending
+
+all: calibration
+
+build/rtl/search.vvp: rtl/search_cosim.sv rtl/search.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+rtl: build/rtl/search.vvp
+
+calibration: rtl
+	$(SIGNOFF) sim signoff/caunif.toml calibration --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@for config in $(CONFIGS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || exit 1; done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+test: pytest signoff pending

@@ -1,0 +1,64 @@
+* gm_codes: the gyrator cell's transconductance at every DAC code
+.param code=64 half=0
+
+Vdd vdd 0 {vdd}
+XBIAS vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 bias
+XDAC vdd 0 b0 b1 b2 b3 b4 b5 b6 half iref itail1 itail2 ineg1 ineg2 iin dac
+XCELL vdd 0 inp inn outp outn itail1 ineg1 ib1 gm_cell
+
+* loads for the outputs that this bench does not use
+XL1 itail2 itail2 0 0 sg13_lv_nmos w=20u l=0.5u ng=4 ad=5.8p as=5.8p pd=22.4u ps=22.4u
+XL2 ineg2 ineg2 0 0 sg13_lv_nmos w=10u l=2u ng=2 ad=2.9p as=2.9p pd=11.2u ps=11.2u
+XL3 iin iin 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=4.6u ps=4.6u
+XL4 ib2 ib2 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=2.6u ps=2.6u
+XL5 ib3 ib3 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=2.6u ps=2.6u
+XL6 ib4 ib4 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=2.6u ps=2.6u
+XL7 ib5 ib5 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=2.6u ps=2.6u
+XL8 ib6 ib6 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=2.6u ps=2.6u
+
+* inputs at the cell's own common-mode reference, as in the gyrator
+Ecm cm 0 xcell.vref 0 1
+Vip inp cm dc 0 ac 0.5
+Vin inn cm dc 0 ac -0.5
+* short-circuit output current: a floating capacitor sees half the device gm
+Vshort outp outn dc 0
+
+* code pins
+V0 b0 0 {vdd*(floor(code/1)-2*floor(code/2))}
+V1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+V2 b2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+V3 b3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+V4 b4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+V5 b5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+V6 b6 0 {vdd*(floor(code/64)-2*floor(code/128))}
+Vhalf half 0 {vdd*half}
+
+.control
+set num_threads=1
+let code = 0
+let gm = vector(128)
+dowhile code < 128
+  alterparam code = $&code
+  reset
+  ac lin 1 40e6 40e6
+  let gm[code] = real(i(vshort))
+  let code = code + 1
+end
+let steps = gm[1,127] - gm[0,126]
+let ratio = steps / gm[0,126] * 100
+let gm0 = gm[0] * 1e3
+let gm64 = gm[64] * 1e3
+let gm127 = gm[127] * 1e3
+let low = (gm[0] / gm[64] - 1) * 100
+let high = (gm[127] / gm[64] - 1) * 100
+let stepmax = vecmax(ratio)
+let stepmin = vecmin(ratio)
+echo "gm_0_ms = $&gm0"
+echo "gm_64_ms = $&gm64"
+echo "gm_127_ms = $&gm127"
+echo "gm_low_pct = $&low"
+echo "gm_high_pct = $&high"
+echo "step_max_pct = $&stepmax"
+echo "step_min_pct = $&stepmin"
+.endc
+.end
