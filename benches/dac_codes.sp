@@ -5,13 +5,15 @@ Vbias vddb 0 {vdd}
 Vdac vddd 0 {vdd}
 
 * bias block, spare outputs into receiving diodes
-Xbias vddb 0 iref ib1 ib2 ib3 ib4 ib5 ib6 bias
+Xbias vddb 0 irefb ib1 ib2 ib3 ib4 ib5 ib6 bias
 XL1 ib1 ib1 0 0 sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XL2 ib2 ib2 0 0 sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XL3 ib3 ib3 0 0 sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XL4 ib4 ib4 0 0 sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XL5 ib5 ib5 0 0 sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XL6 ib6 ib6 0 0 sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+Vmref irefb iref 0
 
 * code inputs through 100 Ohm
 Vb0 s0 0 0
@@ -61,11 +63,14 @@ let vsup = 0
 let vlift = 0
 let dac_own = 0
 let itail_127_lift = 0
+let pin_lift = 0
+let iref_in = 0
 let itail_64_half = 0
 
 op
 let vsup = v(vddd)
-while code < 128
+let iref_in = i(Vmref)
+while code lt 128
   let bit = code % 2
   let level = vsup * bit
   alter Vb0 dc = $&level
@@ -93,17 +98,21 @@ while code < 128
   let ineg1[code] = i(Vm3)
   let ineg2[code] = i(Vm4)
   let iin[code] = i(Vm5)
-  if code = 127
+  if code eq 127
     let dac_own = -i(Vdac) - i(Vm1) - i(Vm2) - i(Vm3) - i(Vm4) - i(Vm5)
   end
   let code = code + 1
 end
 
-* headroom at code 127, itail1 pin lifted to 0.7 V
+* headroom at code 127, itail1 pin lifted to 0.7 V (two passes, the diode moves a little)
+let vlift = 0.7 - v(t1d)
+alter Vm1 dc = $&vlift
+op
 let vlift = 0.7 - v(t1d)
 alter Vm1 dc = $&vlift
 op
 let itail_127_lift = i(Vm1)
+let pin_lift = v(t1)
 alter Vm1 dc = 0
 
 * half cell at code 64
@@ -137,9 +146,11 @@ let dev5 = abs(4 * iin / itail1 - 1)
 let match_pct = 100 * max(max(vecmax(dev2), vecmax(dev3)), max(vecmax(dev4), vecmax(dev5)))
 let headroom_drop_pct = 100 * (1 - itail_127_lift / itail1[127])
 let dac_own_ua = dac_own * 1e6
+let iref_ua = iref_in * 1e6
 let ineg_64_ua = ineg1[64] * 1e6
 let iin_64_ua = iin[64] * 1e6
 
+echo "iref_ua = $&iref_ua"
 echo "itail_0_ua = $&itail_0_ua"
 echo "itail_64_ua = $&itail_64_ua"
 echo "itail_127_ua = $&itail_127_ua"
@@ -152,6 +163,7 @@ echo "match_pct = $&match_pct"
 echo "ineg_64_ua = $&ineg_64_ua"
 echo "iin_64_ua = $&iin_64_ua"
 echo "dac_own_ua = $&dac_own_ua"
+echo "headroom_pin_v = $&pin_lift"
 echo "headroom_drop_pct = $&headroom_drop_pct"
 .endc
 .end

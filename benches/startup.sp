@@ -2,11 +2,13 @@
 
 .options method=gear reltol=1e-4
 
+* Nothing here has an initial condition, so the start-up circuit alone brings the core up from zero.
+
 * supplies
 Vfast vf 0 pwl(0 0 0.1u {vdd})
 Vslow vs 0 pwl(0 0 2u {vdd})
 
-* fast ramp
+* fast ramp, DAC at code 64 with b6 on the supply
 Xbf vf 0 irf bf1 bf2 bf3 bf4 bf5 bf6 bias
 XLf1 bf1 bf1 0 0 sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XLf2 bf2 bf2 0 0 sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -23,7 +25,7 @@ XNf1 nf1 nf1 0 0 sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XNf2 nf2 nf2 0 0 sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XIf1 inf inf 0 0 sg13_lv_nmos w=10u l=1u ad=3.4p as=3.4p pd=20.7u ps=20.7u
 
-* slow ramp
+* slow ramp, same circuit
 Xbs vs 0 irs bs1 bs2 bs3 bs4 bs5 bs6 bias
 XLs1 bs1 bs1 0 0 sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XLs2 bs2 bs2 0 0 sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u

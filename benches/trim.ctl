@@ -1,5 +1,5 @@
 * Trim search in .ac, from above as on chip: 16-code steps down from 127 until the
-* comparator path leads at the pilot's rising zero crossing, then bisection of the
+* comparator path (its preamplifier's output) leads at the pilot's rising zero crossing, then bisection of the
 * window from one code under that trial to one code over the last lagging one.
 .control
 set num_threads=1
@@ -11,11 +11,12 @@ let sample = 0
 let low = 0
 let high = 0
 let mid = 0
+alterparam enable = 1
 dowhile state = 0
   alterparam code = $&code
   reset
   ac lin 1 36e6 36e6
-  let sample = sin(cph(v(xdut.xcmp.lp)-v(xdut.xcmp.ln)) - cph(v(sp)-v(sn)))
+  let sample = sin(cph(v(xdut.xcmp.op)-v(xdut.xcmp.on)) - cph(v(sp)-v(sn)))
   echo "trial $&code $&sample"
   if sample > 0
     let state = 1
@@ -44,7 +45,7 @@ if state = 1
     alterparam code = $&mid
     reset
     ac lin 1 36e6 36e6
-    let sample = sin(cph(v(xdut.xcmp.lp)-v(xdut.xcmp.ln)) - cph(v(sp)-v(sn)))
+    let sample = sin(cph(v(xdut.xcmp.op)-v(xdut.xcmp.on)) - cph(v(sp)-v(sn)))
     echo "bisect $&mid $&sample"
     if sample > 0
       let low = mid
@@ -56,6 +57,7 @@ if state = 1
 end
 alterparam code = $&code
 alterparam half = 1
+alterparam enable = 0
 reset
 echo "trim_code = $&code"
 .endc

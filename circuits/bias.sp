@@ -2,8 +2,8 @@
 .subckt bias vdd vss iref ib1 ib2 ib3 ib4 ib5 ib6
 
 * core
-* The resistor is rppd, not rhigh, because every transconductor in the chip takes its gm
-* from 1/R of this part and the gm-C tuning relies on that.
+* The gm of every transconductor in the chip tracks 1/R of XR1, so XR1 is rppd (10 % spread,
+* +170 ppm/K) rather than rhigh (25 % spread, -2300 ppm/K).
 XM1 n n vss vss sg13_lv_nmos w=40u l=2u ng=4 ad=8p as=8p pd=42.8u ps=42.8u ; wide for weak inversion and low headroom
 XM1C m m n vss sg13_lv_nmos w=20u l=0.5u ng=2 ad=4p as=4p pd=21.4u ps=21.4u ; sets the cascode gate
 XM2 d2 n s2 vss sg13_lv_nmos w=320u l=2u ng=32 ad=64p as=64p pd=342u ps=342u ; 8 x XM1
@@ -15,8 +15,9 @@ XM4 a4 p vdd vdd sg13_lv_pmos w=20u l=1u ng=2 ad=4p as=4p pd=21.4u ps=21.4u ; ma
 XM4C p vcp a4 vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=4p as=4p pd=21.4u ps=21.4u ; matches XM3C
 
 * cascode bias
-* Vcp sits one replica VSG plus I*RS below vdd, so the mirror devices keep about 0.15 V across them.
-XRS vdd a5 vss rppd w=1u l=70u b=0 ; about 0.13 V at 10 uA
+* vcp sits one replica VSG plus the drop on XRS below vdd. The mirror devices then keep 0.15 V to
+* 0.23 V across them from the slow to the fast corner, enough for saturation with room for the cascode.
+XRS vdd a5 vss rppd w=1u l=70u b=0 ; about 0.18 V at 10 uA
 XM5 vcp vcp a5 vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=4p as=4p pd=21.4u ps=21.4u ; replica of the cascodes
 XM6 d6 n vss vss sg13_lv_nmos w=40u l=2u ng=4 ad=8p as=8p pd=42.8u ps=42.8u ; copy of XM1
 XM6C vcp m d6 vss sg13_lv_nmos w=20u l=0.5u ng=2 ad=4p as=4p pd=21.4u ps=21.4u ; matches XM1C
@@ -53,9 +54,9 @@ XCZ z vss cap_cmim w=5u l=5u ; z stays low on a fast supply ramp
 * wire
 C1 p vss 5f
 C2 n vss 5f
-C7 m vss 5f
-C3 vcp vss 5f
-C4 s2 vss 2f
-C5 z vss 2f
-C6 x vss 2f
+C3 m vss 5f
+C4 vcp vss 5f
+C5 s2 vss 2f
+C6 z vss 2f
+C7 x vss 2f
 .ends bias
