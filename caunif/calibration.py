@@ -75,10 +75,10 @@ Abridge_out [ ddone den_l daz_l dhalf_l dc6 dc5 dc4 dc3 dc2 dc1 dc0 ]
 .control
 set num_threads=1
 save v(done) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(dhalf) v(cmp) v(daz) v(den)
-stop when v(done) > {threshold}
+stop when v(done) gt {threshold}
 tran 0.1n {stop}u 0 0.1n
 let last = length(v(done)) - 1
-let finished = v(done)[last] > {threshold}
+let finished = v(done)[last] gt {threshold}
 let code = 0
 {code_lines}
 let stop_us = time[last] * 1e6
@@ -115,7 +115,7 @@ wrdata gain.txt gain
 
 def code_lines(threshold):
     return "\n".join(
-        f"let code = code + {2**bit} * (v({name})[last] > {threshold})" for bit, name in enumerate(CODE_BITS)
+        f"let code = code + {2**bit} * (v({name})[last] gt {threshold})" for bit, name in enumerate(CODE_BITS)
     )
 
 
