@@ -27,7 +27,8 @@ TRANSIENT = """\
 .include {stdcells}
 .include {root}/circuits/gyrator.sp
 .include {root}/circuits/caunif.sp
-.options method=gear reltol=1e-4
+* KLU takes a third of the time of the default solver here; .noise is not run in this deck
+.options klu
 
 Vdd vdd 0 {{vdd}}
 
@@ -76,7 +77,7 @@ Abridge_out [ ddone den_l daz_l dhalf_l dc6 dc5 dc4 dc3 dc2 dc1 dc0 ]
 set num_threads=1
 save v(done) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(dhalf) v(cmp) v(daz) v(den)
 stop when v(done) gt {threshold}
-tran 0.1n {stop}u 0 0.1n
+tran 0.25n {stop}u 0 0.25n
 let last = length(v(done)) - 1
 let finished = v(done)[last] gt {threshold}
 let code = 0
