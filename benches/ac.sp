@@ -17,6 +17,11 @@ let gain = 20*log10(g40)
 echo "ir_db = $&ir"
 echo "gain_db = $&gain"
 
+* DC offset across node X, printed only
+op
+let offset = (v(xdut.xp) - v(xdut.xn)) * 1e3
+echo "x_offset_mv = $&offset"
+
 * untrimmed, printed only
 alterparam code = 64
 alterparam half = 0

@@ -9,42 +9,53 @@ Comparator residual offset after auto-zero
 .param per=27.7778n t0=20n
 .param taz={t0+7.5*per+0.5n}
 .param ta={t0+12*per} tb={t0+31*per}
-.param center=0 span=8m phase=90 azinit=1 enable=1 ibias=10u
+.param center=0 span=8m phase=90 clocked=1 enable=1 ibias=10u
 
 * supplies and controls
 Vdd vdd 0 {vdd}
 Ib vdd ibias {ibias}
 Ven en 0 {enable*vdd}
-Vaz az 0 PWL(0 {azinit*vdd} 1n {vdd} {taz} {vdd} {taz+0.2n} 0)
-Vclk clk 0 PULSE(0 {vdd} {t0-0.1n} 0.2n 0.2n {per/2-0.2n} {per})
+Vaz az 0 PWL(0 {vdd} {taz} {vdd} {taz+0.2n} 0)
+Vclk clk 0 PULSE(0 {clocked*vdd} {t0-0.1n} 0.2n 0.2n {per/2-0.2n} {per})
 
 * test input, 0.35 V common mode through 5 kOhm per side
 Bsp sp 0 V=0.35+0.5*({center}+{span}*(min(max((time-{ta})/({tb}-{ta}),0),1)-0.5))*sin(2*pi*36meg*(time-{t0})+{phase}*pi/180)
 Bsn sn 0 V=0.35-0.5*({center}+{span}*(min(max((time-{ta})/({tb}-{ta}),0),1)-0.5))*sin(2*pi*36meg*(time-{t0})+{phase}*pi/180)
-Vacp sp1 sp dc 0 ac 0.5
-Vacn sn1 sn dc 0 ac -0.5
-Rp sp1 inp 5k
-Rn sn1 inn 5k
+Rp sp inp 5k
+Rn sn inn 5k
 
 X1 vdd 0 inp inn clk az en ibias cmp comparator
 
 .control
 set num_threads=1
 
-* small-signal path at 36 MHz with auto-zero released
-alterparam azinit=0
+* small-signal path at 36 MHz: the clock is stopped after auto-zero, and a
+* 2 mV sine is resolved into phasors over three periods
+alterparam clocked=0
+alterparam center=2e-3
+alterparam span=0
+alterparam phase=0
 reset
-op
-ac lin 1 36meg 36meg
+tran 20p 470n
+linearize
+let window = (time ge 386.7n)*(time lt 470n)
+let wsin = window*sin(2*pi*36meg*(time-20n))
+let wcos = window*cos(2*pi*36meg*(time-20n))
+let source = v(sp)-v(sn)
 let pin = v(inp)-v(inn)
-let lead = (v(x1.ap)-v(x1.an))/pin
-let pre = -(v(x1.op)-v(x1.on))/(v(x1.gp)-v(x1.gn))
-let path = -(v(x1.lp)-v(x1.ln))
-let lead_deg = ph(lead)*180/pi
-let preamp_gain = mag(pre)
-let preamp_deg = ph(pre)*180/pi
-let pin_gain = mag(pin)
-let align = 90-ph(path)*180/pi
+let lead = v(x1.ap)-v(x1.an)
+let gate = v(x1.gp)-v(x1.gn)
+let latch = v(x1.ln)-v(x1.lp)
+let zsource = mean(wsin*source)+j(mean(wcos*source))
+let zpin = mean(wsin*pin)+j(mean(wcos*pin))
+let zlead = mean(wsin*lead)+j(mean(wcos*lead))
+let zgate = mean(wsin*gate)+j(mean(wcos*gate))
+let zlatch = mean(wsin*latch)+j(mean(wcos*latch))
+let lead_deg = ph(zlead/zpin)*180/pi
+let preamp_gain = mag(zlatch/zgate)
+let preamp_deg = ph(zlatch/zgate)*180/pi
+let pin_gain = mag(zpin/zsource)
+let align = 90-ph(zlatch/zsource)*180/pi
 echo "lead_phase_deg = $&lead_deg"
 echo "preamp_gain = $&preamp_gain"
 echo "preamp_phase_deg = $&preamp_deg"
@@ -53,7 +64,7 @@ set align = "$&align"
 
 * coarse trial over 8 mV, then a fine one over 0.8 mV around its estimate
 alterparam phase = $align
-alterparam azinit = 1
+alterparam clocked = 1
 set trip = 0
 set valid = 1
 foreach span 8e-3 0.8e-3

@@ -1,5 +1,5 @@
 * Trim search in .ac, from above as on chip: 16-code steps down from 127 until the
-* comparator path (its preamplifier's output) leads at the pilot's rising zero crossing, then bisection of the
+* comparator path (its inverting preamplifier's output, taken inverted) leads at the pilot's rising zero crossing, then bisection of the
 * window from one code under that trial to one code over the last lagging one.
 .control
 set num_threads=1
@@ -16,7 +16,7 @@ dowhile state = 0
   alterparam code = $&code
   reset
   ac lin 1 36e6 36e6
-  let sample = sin(cph(v(xdut.xcmp.op)-v(xdut.xcmp.on)) - cph(v(sp)-v(sn)))
+  let sample = sin(cph(v(xdut.xcmp.on)-v(xdut.xcmp.op)) - cph(v(sp)-v(sn)))
   echo "trial $&code $&sample"
   if sample > 0
     let state = 1
@@ -45,7 +45,7 @@ if state = 1
     alterparam code = $&mid
     reset
     ac lin 1 36e6 36e6
-    let sample = sin(cph(v(xdut.xcmp.op)-v(xdut.xcmp.on)) - cph(v(sp)-v(sn)))
+    let sample = sin(cph(v(xdut.xcmp.on)-v(xdut.xcmp.op)) - cph(v(sp)-v(sn)))
     echo "bisect $&mid $&sample"
     if sample > 0
       let low = mid
