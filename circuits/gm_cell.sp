@@ -11,12 +11,13 @@ XM3 outn vcasc d1 vss sg13_lv_nmos w=80u l=0.13u ng=16 ad=23.2p as=23.2p pd=89.6
 XM4 outp vcasc d2 vss sg13_lv_nmos w=80u l=0.13u ng=16 ad=23.2p as=23.2p pd=89.6u ps=89.6u
 
 * tail mirror, 1:5 per side from the DAC
-XMT0 itail itail vss vss sg13_lv_nmos w=20u l=0.5u ng=4 ad=5.8p as=5.8p pd=22.4u ps=22.4u
-XMT1 s1 itail vss vss sg13_lv_nmos w=100u l=0.5u ng=20 ad=29p as=29p pd=112u ps=112u
-XMT2 s2 itail vss vss sg13_lv_nmos w=100u l=0.5u ng=20 ad=29p as=29p pd=112u ps=112u
+* L = 1 um keeps the tails' output conductance, and so the cells' common-mode gain, low.
+XMT0 itail itail vss vss sg13_lv_nmos w=40u l=1u ng=8 ad=11.6p as=11.6p pd=44.8u ps=44.8u
+XMT1 s1 itail vss vss sg13_lv_nmos w=200u l=1u ng=40 ad=58p as=58p pd=224u ps=224u
+XMT2 s2 itail vss vss sg13_lv_nmos w=200u l=1u ng=40 ad=58p as=58p pd=224u ps=224u
 
 * fixed PMOS loads carry about 2/3 of the tail, so the CMFB only trims
-XMT3 pref itail vss vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=2.9p as=2.9p pd=11.2u ps=11.2u
+XMT3 pref itail vss vss sg13_lv_nmos w=20u l=1u ng=4 ad=5.8p as=5.8p pd=22.4u ps=22.4u
 XMP0 pref pref vdd vdd sg13_lv_pmos w=20u l=1u ng=4 ad=5.8p as=5.8p pd=22.4u ps=22.4u
 XMP1 outn pref vdd vdd sg13_lv_pmos w=100u l=1u ng=20 ad=29p as=29p pd=112u ps=112u
 XMP2 outp pref vdd vdd sg13_lv_pmos w=100u l=1u ng=20 ad=29p as=29p pd=112u ps=112u
@@ -39,15 +40,23 @@ XMI3 vcasc lad vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=4.6u ps=
 
 * reference ladder: vref is a replica Vgs plus 0.2 V for the tails
 XMR0 rbot rbot vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=2.6u ps=2.6u
-XR1 vref rbot vss rppd w=0.5u l=38u b=0
+XR1 vref rbot vss rppd w=0.5u l=68u b=0
 XR2 vcasc vref vss rppd w=0.5u l=38u b=0
+* bypass: the cascode gates couple the outputs into this high-impedance ladder, and
+* unbypassed it closes a common-mode loop through the CMFB reference that oscillates near 50 MHz
+XCB1 vcasc vss cap_cmim w=36u l=36u
+XCB2 vref vss cap_cmim w=25.8u l=25.8u
 
 * common-mode sense
 XRC1 outp vcm vss rhigh w=0.5u l=73u b=0
 XRC2 outn vcm vss rhigh w=0.5u l=73u b=0
+* feed-forward zero near the loop's crossover; the outputs' common-mode pole alone leaves 17 degrees
+XCF1 outp vcm cap_cmim w=8.2u l=8.2u
+XCF2 outn vcm cap_cmim w=8.2u l=8.2u
 
 * CMFB amplifier steering the trim loads
-XMA0 ctail icm vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=4.6u ps=4.6u
+* Its tail follows the DAC, so the trim sits mid-range at every code.
+XMA0 ctail itail vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=9.2u ps=9.2u
 XMA1 pa vcm ctail vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=2.6u ps=2.6u
 XMA2 pc vref ctail vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=2.6u ps=2.6u
 XMA3 pa pa vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=2.6u ps=2.6u

@@ -28,6 +28,9 @@ XMI3 vx lad vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=4.6u ps=4.6
 XMR0 rbot rbot vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=2.6u ps=2.6u
 XR1 vin rbot vss rppd w=0.5u l=38u b=0
 XR2 vx vin vss rppd w=0.5u l=11.4u b=0
+* bypass of the reference nodes, as in the gyrator cell
+XCB1 vx vss cap_cmim w=25.8u l=25.8u
+XCB2 vin vss cap_cmim w=25.8u l=25.8u
 
 * input bias, 20 kOhm per pin
 XRB1 inp vin vss rppd w=0.5u l=38u b=0
@@ -38,7 +41,8 @@ XRC1 xp vcm vss rhigh w=0.5u l=73u b=0
 XRC2 xn vcm vss rhigh w=0.5u l=73u b=0
 
 * CMFB amplifier steering the trim loads
-XMA0 ctail icm vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=2.6u ps=2.6u
+* Its tail follows the DAC, so the trim sits mid-range at every code.
+XMA0 ctail itail vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=2.6u ps=2.6u
 XMA1 pa vcm ctail vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=2.6u ps=2.6u
 XMA2 pc vx ctail vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=2.6u ps=2.6u
 XMA3 pa pa vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=2.6u ps=2.6u

@@ -2,15 +2,21 @@
 """Types out circuits/gyrator.sp: two gm_cell and the unit capacitor arrays."""
 from pathlib import Path
 
-UNIT = "w=14.35u l=14.35u"  # 0.311 pF, the unit of every array
+UNIT = "w=13.9u l=13.9u"  # 0.292 pF, the unit of every array
 
 ARRAYS = [
     # name, plus net, minus net, units, reason
-    ("CG", "yp", "yn", 32, "Cg, 10 pF: L = Cg / gm^2 = 1.6 uH at 2.5 mS"),
+    ("CG", "yp", "yn", 32, "Cg, 9.9 pF with the common-mode load: L = Cg / gm^2 = 1.6 uH at 2.5 mS"),
     ("C1", "tp", "tn", 30, "C1: the cells' own capacitance makes up the rest of 9.9 pF"),
-    ("C3P", "xp", "tp", 15, "C3, positive half: 4.64 pF, 2.32 pF differential with its twin"),
+    ("C3P", "xp", "tp", 15, "C3, positive half: 4.4 pF, 2.2 pF differential with its twin"),
     ("C3N", "xn", "tn", 15, "C3, negative half"),
 ]
+
+# Common-mode load of each gyrator node, four units from each side to ground. Without it the two
+# cells' common-mode paths close a loop with gain near one around 70 MHz, and T and Y swing in
+# antiphase between 0.4 and 1.1 V.
+GROUNDED = [("CTP", "tp"), ("CTN", "tn"), ("CYP", "yp"), ("CYN", "yn")]
+GROUNDED_UNITS = 4
 
 
 def array_lines(name, plus, minus, units, reason):
@@ -37,6 +43,10 @@ def netlist():
     for array in ARRAYS:
         lines += array_lines(*array)
         lines.append("")
+    lines.append("* common-mode load, also 0.58 pF on each differential node")
+    for name, net in GROUNDED:
+        lines += [f"X{name}_{index} {net} vss cap_cmim {UNIT}" for index in range(GROUNDED_UNITS)]
+    lines.append("")
     lines += [
         "* wire",
         "CWT1 tp vss 30f",
