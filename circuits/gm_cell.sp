@@ -11,23 +11,22 @@ XM3 outn vcasc d1 vss sg13_lv_nmos w=80u l=0.13u ng=16 ad=23.2p as=23.2p pd=89.6
 XM4 outp vcasc d2 vss sg13_lv_nmos w=80u l=0.13u ng=16 ad=23.2p as=23.2p pd=89.6u ps=89.6u
 
 * tail mirror, 1:5 per side from the DAC
-* L = 1 um keeps the tails' output conductance, and so the cells' common-mode gain, low.
-XMT0 itail itail vss vss sg13_lv_nmos w=40u l=1u ng=8 ad=11.6p as=11.6p pd=44.8u ps=44.8u
-XMT1 s1 itail vss vss sg13_lv_nmos w=200u l=1u ng=40 ad=58p as=58p pd=224u ps=224u
-XMT2 s2 itail vss vss sg13_lv_nmos w=200u l=1u ng=40 ad=58p as=58p pd=224u ps=224u
+XMT0 itail itail vss vss sg13_lv_nmos w=20u l=0.5u ng=4 ad=5.8p as=5.8p pd=22.4u ps=22.4u
+XMT1 s1 itail vss vss sg13_lv_nmos w=100u l=0.5u ng=20 ad=29p as=29p pd=112u ps=112u
+XMT2 s2 itail vss vss sg13_lv_nmos w=100u l=0.5u ng=20 ad=29p as=29p pd=112u ps=112u
 
 * fixed PMOS loads carry about 2/3 of the tail, so the CMFB only trims
-XMT3 pref itail vss vss sg13_lv_nmos w=20u l=1u ng=4 ad=5.8p as=5.8p pd=22.4u ps=22.4u
-XMP0 pref pref vdd vdd sg13_lv_pmos w=20u l=1u ng=4 ad=5.8p as=5.8p pd=22.4u ps=22.4u
-XMP1 outn pref vdd vdd sg13_lv_pmos w=100u l=1u ng=20 ad=29p as=29p pd=112u ps=112u
-XMP2 outp pref vdd vdd sg13_lv_pmos w=100u l=1u ng=20 ad=29p as=29p pd=112u ps=112u
+XMT3 pref itail vss vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=2.9p as=2.9p pd=11.2u ps=11.2u
+XMP0 pref pref vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ad=11.6p as=11.6p pd=44.8u ps=44.8u
+XMP1 outn pref vdd vdd sg13_lv_pmos w=200u l=1u ng=40 ad=58p as=58p pd=224u ps=224u
+XMP2 outp pref vdd vdd sg13_lv_pmos w=200u l=1u ng=40 ad=58p as=58p pd=224u ps=224u
 
 * negative-conductance pair, long devices at a few uA
 * Its tail falls as the code rises, so the net loss follows gm and Q stays flat over the codes.
 XMN0 ineg ineg vss vss sg13_lv_nmos w=10u l=2u ng=2 ad=2.9p as=2.9p pd=11.2u ps=11.2u
 XMN4 nsub lad vdd vdd sg13_lv_pmos w=2.4u l=1u ng=1 ad=0.7p as=0.7p pd=3u ps=3u
-XMN5 nsub ineg vss vss sg13_lv_nmos w=1.35u l=2u ng=1 ad=0.39p as=0.39p pd=2u ps=2u
 XMN6 nsub nsub vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=4.6u ps=4.6u
+XMN7 sneg ineg vss vss sg13_lv_nmos w=3u l=2u ng=1 ad=0.87p as=0.87p pd=3.6u ps=3.6u
 XMN1 sneg nsub vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=4.6u ps=4.6u
 XMN2 outn outp sneg vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=2.6u ps=2.6u
 XMN3 outp outn sneg vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=2.6u ps=2.6u
@@ -56,13 +55,13 @@ XCF2 outn vcm cap_cmim w=8.2u l=8.2u
 
 * CMFB amplifier steering the trim loads
 * Its tail follows the DAC, so the trim sits mid-range at every code.
-XMA0 ctail itail vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=9.2u ps=9.2u
+XMA0 ctail itail vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=4.6u ps=4.6u
 XMA1 pa vcm ctail vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=2.6u ps=2.6u
 XMA2 pc vref ctail vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=2.6u ps=2.6u
-XMA3 pa pa vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=2.6u ps=2.6u
-XMA4 pc pc vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=2.6u ps=2.6u
-XMA5 outn pc vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 ad=11.6p as=11.6p pd=44.8u ps=44.8u
-XMA6 outp pc vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 ad=11.6p as=11.6p pd=44.8u ps=44.8u
+XMA3 pa pa vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=4.6u ps=4.6u
+XMA4 pc pc vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=4.6u ps=4.6u
+XMA5 outn pc vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16 ad=23.2p as=23.2p pd=89.6u ps=89.6u
+XMA6 outp pc vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16 ad=23.2p as=23.2p pd=89.6u ps=89.6u
 
 * wire
 CW1 outp vss 20f
