@@ -18,7 +18,7 @@ XBIAS vdd vss iref ib1 ib2 ib3 ib4 ib5 ib6 bias
 XDAC vdd vss b0 b1 b2 b3 b4 b5 b6 half iref itail1 itail2 ineg1 ineg2 iin dac
 
 * signal path
-XIN vdd vss inp inn xp xn iin ib3 gm_input
+XIN vdd vss inp inn xp xn iin ib3 en gm_input
 XGYR vdd vss xp xn tp tn itail1 itail2 ineg1 ineg2 ib1 ib2 gyrator
 XBUF vdd vss xp xn outp outn ib4 buffer
 XCMP vdd vss outp outn clk az en ib5 cmp comparator

@@ -1,5 +1,5 @@
 * gm_input: input transconductor, a scaled replica of the gyrator cell
-.subckt gm_input vdd vss inp inn xp xn itail icm
+.subckt gm_input vdd vss inp inn xp xn itail icm cal
 
 * input pair; xp is the drain of the inn device, so a positive input drives current into xp
 XM1 xn inp s1 vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=2.32p as=2.32p pd=9.2u ps=9.2u
@@ -9,6 +9,11 @@ XRD s1 s2 vss rppd w=1u l=2.2u b=0
 
 * tail mirror, 1:1.5 per side from the DAC
 XMT0 itail itail vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=4.6u ps=4.6u
+* During calibration (cal high) a second diode takes 3/4 of the DAC current, so tails and loads
+* all drop to a quarter and Gm_in to about 0.44. The 200 mVpp pilot otherwise swings the gyrator
+* nodes far enough to compress the cells' gm by several percent and pull the notch down.
+XMT4 itail itail scal vss sg13_lv_nmos w=12u l=0.5u ng=3 ad=3.48p as=3.48p pd=13.8u ps=13.8u
+XMT5 scal cal vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=2.9p as=2.9p pd=11.2u ps=11.2u
 XMT1 s1 itail vss vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=1.74p as=1.74p pd=6.6u ps=6.6u
 XMT2 s2 itail vss vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=1.74p as=1.74p pd=6.6u ps=6.6u
 

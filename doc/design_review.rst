@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the
+plan, and again later by reading the plan and the specification. Each finding below gives the
+failing case, its severity, the fix and the test or run that now covers it. Where no run covers a
+finding yet, the table says so, and the item is on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The phase detector reads a trial wrongly once its gm is more than about 10% below the
+       target, because the output leads only between the zero and the pole. A binary search from
+       code 64 ends near code 0 for many targets.
+     - high
+     - The search approaches from above: 16-code steps down from 127 until a lead, then a
+       bisection of an 18-code window. The benches' own .ac search follows the same rule.
+     - ``logic`` (every target 0 to 127), ``calibration`` at every corner, ``ac`` and its trim
+       search
+   * - 2
+     - The IM3 budget left out the resonator's gain on the cells' own distortion, which reaches the
+       output about Q times higher.
+     - high
+     - Not fixed. The first-cut cells measure -18 dBc in ``im3`` at typical against -40 dBc.
+     - ``im3`` at every corner; pending
+   * - 3
+     - A half-LSB offset present during the search and the finite-Q offset of the gain minimum
+       both pull the notch the same way.
+     - high
+     - The half-LSB cell is switched on only after ``done``; the comparator path carries a CR lead
+       near 12 degrees at 36 MHz.
+     - ``notch`` and ``notch_mismatch`` through ``calibration``
+   * - 4
+     - A fixed negative-conductance pair at tens of uA gives several times the node loss, and
+       the resonator oscillates.
+     - high
+     - The pair runs at a few uA in 2 um devices. Its tail is a fixed current less a fraction of
+       the DAC's ``ineg`` output, which holds Q near 46 from code 0 to 127 at typical.
+     - ``q`` at all 128 codes at every corner
+   * - 5
+     - The gain window did not hold across corners, because the gain after calibration goes as
+       Q over R C.
+     - high
+     - gm_input is a scaled replica of the gyrator cell fed from its own DAC output, and R_X is
+       set by the common-mode sense resistors.
+     - ``ac`` gain at every corner
+   * - 6
+     - The DAC range was stated in current while the cells' gm goes roughly as the square root
+       of the current.
+     - high
+     - The DAC is specified in gm. Its current runs from 108 to 235 units of 1/172 of the code-64
+       current, for gm steps below 0.6%.
+     - ``gm_codes`` (the project's own bench)
+   * - 7
+     - Ringing after a 32-code step can outlast the 32-cycle wait and keep a wrong bit.
+     - high
+     - Steps are at most 16 codes, the bisection window overlaps the coarse step, and Q is held
+       near 45.
+     - ``calibration`` at every corner
+   * - 8
+     - The auto-zero charge leaks through the network meant to set the lead.
+     - high
+     - The lead is a separate CR network ahead of floating offset-storage capacitors, whose
+       signal-side plates are shorted to a common level during auto-zero.
+     - ``comparator_offset`` (the project's own bench, with mismatch samples); ``notch_mismatch``
+   * - 9
+     - The sign convention depends on the input pair's wiring.
+     - medium
+     - A positive differential input drives current into ``xp``, the drain of the ``inn``
+       device, and a positive sample raises gm.
+     - ``calibration``; the planted fault that swaps the comparator inputs is not built yet
+   * - 10
+     - The common-mode levels left no room for the tail at 1.08 V and -20 C.
+     - medium
+     - Node levels follow a replica Vgs plus 0.2 V, so the tails keep their headroom at every
+       corner.
+     - every row at ss_1p08V_m20C

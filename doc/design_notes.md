@@ -17,3 +17,19 @@ With the DAC's negative-conductance output mirrored straight into the cross-coup
 ## Trim search in .ac stopped after one bisection
 
 The first `ac` bench ended its search at code 47, the first leading coarse trial, with 15.6 dB of rejection. The control vectors of the bisection were first made after an analysis, so they belonged to that analysis's plot and were gone once the next `ac` made a new one. Every vector of the search is now made before the first analysis, and the search then ends at the code with the best rejection.
+
+## DAC span too narrow for the corners
+
+With the first DAC (a base of 108 units, 2.17:1 in current) the `gm_codes` bench gave the cell's gm from -23.4% to +17.5% of its code-64 value at typical, because the degenerated pair's gm goes as about I^0.58 rather than I^0.65. The constant-gm bias holds gm to 1/R of the rppd resistor, but R and the MIM capacitors both move by about 10% at the corners, so the pole moved from 39.9 MHz at tt to 30.9 MHz at ss_1p08V_m20C and 52.5 MHz at ff_1p32V_85C at code 63. ss_1p08V_m20C needed more gm than code 127 gave. The base is now 64 units (2.98:1) and the reference diode was scaled so the corners land inside the range. The price is a largest gm step of 0.93% at code 0, so the half-LSB cell leaves up to about 0.47% of notch error at the bottom codes, where the fast corners land.
+
+## Common-mode oscillation of the gyrator
+
+The first calibration transient at typical ended at code 95 with the notch at 43 MHz. A transient at a fixed code with the pilot showed nodes T and Y swinging in antiphase between 0.4 and 1.1 V at about 70 MHz while the operating point was quiet, and the outputs collapsed to the ground rail every few cycles. Three causes were found and fixed in turn:
+
+- The cascode gates coupled the outputs into the unbypassed reference ladder, whose `vref` feeds the CMFB amplifier, so a loop closed through the reference. `vcasc` and `vref` are now bypassed by MIM capacitors (2 pF and 1 pF).
+- The CMFB loop of a single cell had 17 degrees of margin, since both of its poles, at the outputs and at the trim mirror, sit near 30 to 50 MHz. A 100 fF feed-forward capacitor across each sense resistor adds a zero near crossover and gives 49 degrees.
+- Each cell turns a common-mode step at its inputs into an inverted step at its outputs, through the tails' output conductance at 0.2 V and the source-node capacitance, and the two cells in a ring then have a loop gain near one around 70 MHz. The node levels were raised by 0.1 V for the tails' headroom, and each gyrator node has four grounded MIM units (1.2 pF) as common-mode load.
+
+A CMFB whose trim current did not follow the code also left the outputs 90 mV off their reference at code 0 and X 200 mV low at code 127. The CMFB amplifiers' tails are now mirrored from the DAC, so the trim sits mid-range at every code.
+
+The `stability` bench had shown 149 and 164 degrees for the cells' loops before these fixes, where a bench of one cell alone gave 17 degrees; after them it shows 55 and 59 degrees at typical. Its probe at one sense amplifier does not cut the ring through both cells, so that loop has no margin figure yet and is on the pending list. Transients at codes 127 and in the calibration show it settled.
