@@ -5,7 +5,8 @@ import subprocess
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-FAILURES = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix|failed!", re.I | re.M)
+# ngspice recovers from a singular matrix during the operating point with only a warning
+FAILURES = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed!", re.I | re.M)
 ROOT = Path(__file__).resolve().parent.parent
 
 

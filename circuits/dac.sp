@@ -2,11 +2,11 @@
 .subckt dac vdd vss b0 b1 b2 b3 b4 b5 b6 half iref itail1 itail2 ineg1 ineg2 iin
 
 * reference
-* A unit cell is 1u/10u and carries iref/56, so code 64 puts 128 units (22.9 uA) into the core.
+* A unit cell is 1u/10u and carries iref/60, so code 64 puts 128 units (21.3 uA) into the core.
 * The stacked diode at iref drives every cell cascode, which holds the cell drains at the diode
 * voltage. The unit cells need this because even at L=10u they change current by about 30 %/V.
-XMR n n vss vss sg13_lv_nmos w=56u l=10u ng=56 ad=11.2p as=11.2p pd=95u ps=95u ; 56 unit cells
-XMRC iref iref n vss sg13_lv_nmos w=56u l=0.5u ng=14 ad=11.2p as=11.2p pd=66u ps=66u ; cascode unit 1u/0.5u per cell
+XMR n n vss vss sg13_lv_nmos w=60u l=10u ng=60 ad=12p as=12p pd=102u ps=102u ; 60 unit cells
+XMRC iref iref n vss sg13_lv_nmos w=60u l=0.5u ng=15 ad=12p as=12p pd=70u ps=70u ; cascode unit 1u/0.5u per cell
 
 * cascode bias
 XRS vdd a5 vss rppd w=0.5u l=90u b=0 ; leaves about 0.2 V across the mirror devices
@@ -91,7 +91,7 @@ XCH xh iref uh vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68
 XSH g halft xh vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; short switch, small drop
 XDH vdd halfn xh vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; matches XSH
 
-* core mirror input, 4 units of 5.7 uA at code 64
+* core mirror input, 4 units of 5.3 uA at code 64
 XMI gi g vdd vdd sg13_lv_pmos w=40u l=1u ng=4 ad=8p as=8p pd=42.8u ps=42.8u ; mirror unit 10u/1u
 XMIC g vcp gi vdd sg13_lv_pmos w=20u l=0.5u ng=4 ad=4p as=4p pd=22.8u ps=22.8u ; cascode unit 5u/0.5u
 

@@ -22,12 +22,10 @@ XMP1 outn pref vdd vdd sg13_lv_pmos w=200u l=1u ng=40 ad=58p as=58p pd=224u ps=2
 XMP2 outp pref vdd vdd sg13_lv_pmos w=200u l=1u ng=40 ad=58p as=58p pd=224u ps=224u
 
 * negative-conductance pair, long devices at a few uA
-* Its tail falls as the code rises, so the net loss follows gm and Q stays flat over the codes.
+* Its tail copies the DAC's ineg output 1:1. The node losses grow faster with current than gm does,
+* so Q still falls over the codes, from about 55 at code 0 to 35 at code 126 at typical.
 XMN0 ineg ineg vss vss sg13_lv_nmos w=10u l=2u ng=2 ad=2.9p as=2.9p pd=11.2u ps=11.2u
-XMN4 nsub lad vdd vdd sg13_lv_pmos w=2.4u l=1u ng=1 ad=0.7p as=0.7p pd=3u ps=3u
-XMN6 nsub nsub vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=4.6u ps=4.6u
-XMN7 sneg ineg vss vss sg13_lv_nmos w=3u l=2u ng=1 ad=0.87p as=0.87p pd=3.6u ps=3.6u
-XMN1 sneg nsub vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=4.6u ps=4.6u
+XMN1 sneg ineg vss vss sg13_lv_nmos w=10u l=2u ng=2 ad=2.9p as=2.9p pd=11.2u ps=11.2u
 XMN2 outn outp sneg vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=2.6u ps=2.6u
 XMN3 outp outn sneg vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=2.6u ps=2.6u
 
@@ -37,7 +35,7 @@ XMI1 lad icm vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=2.6u ps=2.
 XMI2 lad lad vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=4.6u ps=4.6u
 XMI3 vcasc lad vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=4.6u ps=4.6u
 
-* reference ladder: vref is a replica Vgs plus 0.2 V for the tails
+* reference ladder: vref is a replica Vgs plus about 0.35 V, the tails' headroom
 XMR0 rbot rbot vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=2.6u ps=2.6u
 XR1 vref rbot vss rppd w=0.5u l=68u b=0
 XR2 vcasc vref vss rppd w=0.5u l=38u b=0

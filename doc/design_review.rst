@@ -82,3 +82,58 @@ finding yet, the table says so, and the item is on signoff/pending.
      - Node levels follow a replica Vgs plus 0.2 V, so the tails keep their headroom at every
        corner.
      - every row at ss_1p08V_m20C
+
+Second review
+-------------
+
+A second review worked five cases from the plan and the specification. Each was checked with
+the shortest simulation that shows it, where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The 200 mVpp pilot compresses the gyrator cells in a trial below the target, so the pole
+       drops under the pilot and a trial that should lead reads as lagging. Held, and worse than
+       stated: at typical, a transient at code 31, seven codes under the .ac target, gave the
+       output 77 degrees behind the pilot where .ac gives 62 degrees ahead, and the first
+       calibration ended at code 0.
+     - high
+     - gm_input drops to a quarter of its current while the comparator is enabled, which cuts
+       the node swings by about 2.3. The same transient then leads by 63 degrees. The coarse step
+       stays at 16 codes; the model with compression is not built yet.
+     - ``calibration``; the ``ac`` trim search runs in the same mode
+   * - 12
+     - The gyrator cells miss the IM3 budget, and 5 mS per device into floating capacitors
+       costs more current than the power budget holds. Held.
+     - high
+     - Not fixed. ``im3`` measures -18 dBc at typical against -40 dBc.
+     - ``im3``; pending
+   * - 13
+     - Node X multiplies the input pair's offset by Gm_in times R_X, 20 to 40, and no row sees
+       it at low supply. Held: the ``ac`` bench's X offset was -98 to +58 mV over three mismatch
+       samples at typical.
+     - high
+     - Not built yet. A slow differential servo at X is on the pending list.
+     - ``ac`` prints ``x_offset_mv`` in every mismatch sample; no run at the slow cold corner yet
+   * - 14
+     - Ringing can spoil a bisection decision, and the bisection has no overlap to repair it.
+       Held in the logic bench's model.
+     - high
+     - The search ends with a one-code walk until the decision changes sign. One flipped
+       decision before the walk is repaired for every target; a flip in the walk's own last two
+       decisions still leaves the result one code off, and those 508 cases are listed misses.
+     - ``logic`` (every target with one flipped decision); ``calibration``
+   * - 15
+     - The image-rejection rows can pass on the schematic core while the drawn core, which the
+       specification requires, is below 30 dB.
+     - high
+     - Not built yet. The gyrator layout, its configuration of kind analog, and the use of its
+       extracted netlist in ``ac``, ``q`` and ``calibration`` are on the pending list.
+     - none yet
