@@ -1,11 +1,6 @@
 Comparator residual offset after auto-zero
 
-* One search trial is 32 clock cycles with az high over the first 8.
-* The test input is a 36 MHz sine whose peak reaches the latch at a
-* decision edge. Its amplitude ramps over decision edges 13 to 32, so
-* the edge where cmp flips gives the trip amplitude. A second trial
-* repeats the ramp over a narrow span around the first estimate.
-
+* trial timing, 32 cycles with az over the first 8
 .param per=27.7778n t0=20n
 .param taz={t0+7.5*per+0.5n}
 .param ta={t0+12*per} tb={t0+31*per}
@@ -55,14 +50,20 @@ let lead_deg = ph(zlead/zpin)*180/pi
 let preamp_gain = mag(zlatch/zgate)
 let preamp_deg = ph(zlatch/zgate)*180/pi
 let pin_gain = mag(zpin/zsource)
+let path_deg = ph(zlatch/zpin)*180/pi
 let align = 90-ph(zlatch/zsource)*180/pi
 echo "lead_phase_deg = $&lead_deg"
 echo "preamp_gain = $&preamp_gain"
 echo "preamp_phase_deg = $&preamp_deg"
+echo "path_phase_deg = $&path_deg"
 set pin_gain = "$&pin_gain"
 set align = "$&align"
 
-* coarse trial over 8 mV, then a fine one over 0.8 mV around its estimate
+* Two trials, coarse over 8 mV and then fine over 0.8 mV around the first
+* estimate. The sine is phased to peak at the latch on each decision edge
+* and its amplitude ramps over edges 13 to 32, so the count of low decisions
+* gives the trip amplitude. The offset is that amplitude at the pins, and
+* cmp = 1 above it.
 alterparam phase = $align
 alterparam clocked = 1
 set trip = 0
@@ -103,7 +104,9 @@ let q2 = mean(window*charge)/mean(window)
 let idd = -(q2-q1)/776.5n*1e6
 set idd = "$&idd"
 
-* power-down, with the bias source off as well
+* power-down
+* The bias block's PMOS gives no current once the diode here is cut off,
+* which an ideal source cannot do, so the bench source goes off with en.
 alterparam enable=0
 alterparam ibias=0
 reset

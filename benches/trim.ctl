@@ -1,10 +1,10 @@
-* Trim search in .ac, from above as on chip: 16-code steps down from 127 until the
+* Trim search in .ac, from above as on chip: 8-code steps down from 127 until the
 * comparator path (its inverting preamplifier's output, taken inverted) leads at the pilot's rising zero crossing, then bisection of the
 * window from one code under that trial to one code over the last lagging one.
 .control
 set num_threads=1
 * every vector is made before the first analysis, so later plots still reach it
-let step = 16
+let step = 8
 let code = 127
 let state = 0
 let sample = 0

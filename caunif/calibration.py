@@ -16,7 +16,7 @@ from caunif import measure, spice
 ROOT = spice.ROOT
 PILOT_HZ = 36e6
 PERIOD = 1 / PILOT_HZ
-STOP_US = 18
+STOP_US = 24
 CODE_BITS = ["d0", "d1", "d2", "d3", "d4", "d5", "d6"]
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 

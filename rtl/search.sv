@@ -1,10 +1,11 @@
 // We trim the gyrator gm by searching for the DAC code at which the pilot phase detector flips from
-// lead to lag. After start we step down from code 127 until the first lead, bisect the bracket around
-// it, then walk one code at a time to repair a decision spoiled by ringing, and hold the result with
-// done and half asserted until reset. Manual mode parks the search and copies code_in to the DAC, so
-// a search runs again once manual is released while start is high.
+// lead to lag. After start we step down from code 127, eight codes at a time, until the first lead,
+// bisect the bracket around it, then walk one code at a time to repair a decision spoiled by
+// ringing, and hold the result with done and half asserted until reset. Manual mode parks the
+// search and copies code_in to the DAC, so a search runs again once manual is released while start
+// is high.
 module search #(
-    parameter int COARSE_STEP = 16,
+    parameter int COARSE_STEP = 8,
     parameter int WAIT_CYCLES = 32,
     parameter int AZ_CYCLES = 8,
     parameter int MAX_WALK = 8

@@ -210,7 +210,7 @@ module search_tb;
 
     wait (finished_16 && finished_8);
     $display("walk_flip_misses = %0d", walk_16 + walk_8);
-    $display("decisions_max = %0d", decisions_16);
+    $display("decisions_max = %0d", decisions_8);
     $display("failures = %0d", failures + failures_16 + failures_8);
     $finish;
   end

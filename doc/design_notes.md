@@ -12,7 +12,7 @@ The cascode and common-mode reference ladder was first fed directly by the 10 uA
 
 ## Loaded Q too low and rising with the code
 
-With the DAC's negative-conductance output mirrored straight into the cross-coupled pair, the `q` bench at typical gave Q from 28 at code 0 to 37.7 at code 127. The gyrator alone had shown Q near 48, and the loss that C3 couples in from node X (R_X) pulled it down. The rise with code follows gm itself, because the node losses stay almost constant while gm grows by 50% over the range. The pair's tail is now a fixed current from the cell's own bias less 0.135 of the DAC's `ineg` output, so the negative conductance falls slightly as gm rises. Q at codes 0, 63 and 126 is then 45.4, 46.3 and 45.9 at tt, 45.5, 45.3 and 44.1 at ss_1p08V_m20C, and 37.2 and 39.3 at codes 0 and 63 at ff_1p32V_85C.
+With the DAC's negative-conductance output mirrored straight into the cross-coupled pair, the `q` bench at typical gave Q from 28 at code 0 to 37.7 at code 127. The gyrator alone had shown Q near 48, and the loss that C3 couples in from node X (R_X) pulled it down. The rise with code follows gm itself, because the node losses stay almost constant while gm grows by 50% over the range. A tail made of a fixed current less 0.135 of the DAC's `ineg` output held Q at 45 to 46 over the codes at that time. Once the DAC span was widened and the common-mode fixes below were in, the same tail gave Q from 50 down to 24, because the node losses grow faster with current than gm does over the wider range. The tail now copies `ineg` 1:1, which gives Q of 47.7, 40.7 and 34.2 at codes 0, 63 and 126 at tt (`q` bench on three codes). Flattening it further needs a tail that grows faster than the DAC current, which is still open.
 
 ## Trim search in .ac stopped after one bisection
 
@@ -33,3 +33,11 @@ The first calibration transient at typical ended at code 95 with the notch at 43
 A CMFB whose trim current did not follow the code also left the outputs 90 mV off their reference at code 0 and X 200 mV low at code 127. The CMFB amplifiers' tails are now mirrored from the DAC, so the trim sits mid-range at every code.
 
 The `stability` bench had shown 149 and 164 degrees for the cells' loops before these fixes, where a bench of one cell alone gave 17 degrees; after them it shows 55 and 59 degrees at typical. Its probe at one sense amplifier does not cut the ring through both cells, so that loop has no margin figure yet and is on the pending list. Transients at codes 127 and in the calibration show it settled.
+
+## The pilot compresses the gyrator during the search
+
+With the common mode fixed, the calibration at typical still ended at code 0. A transient at a fixed code of 31, seven codes under the target of the .ac search, gave the output 77 degrees behind the pilot with a gain of 1.25, where .ac gives 62 degrees ahead with a gain of 0.31. The 200 mVpp pilot swings the gyrator nodes far enough that the cells, which run near weak inversion, lose several percent of gm, so the pole falls under the pilot and the trial reads as lagging. gm_input now has a second diode on its DAC input that a `cal` pin (the comparator enable) switches in, taking three quarters of the current, so tails and loads drop to a quarter and Gm_in to about 0.44 while the search runs. The same transient then leads by 63 degrees, and the calibration at typical ends at the code of the .ac search.
+
+## Notch locked 0.69% low
+
+The first calibration that converged at typical ended at code 38 with the notch at 35.75 MHz (-0.69%), the same code as the .ac search. The comparator's preamplifier lags by about 33 degrees at 36 MHz and its CR network led by only 12 degrees, so the comparator path still lagged where the output crosses zero phase, and the search locked about 1.5 codes low. The lead resistors are now 4 kOhm, which gives about 51 degrees of lead. The calibration at typical then ends at code 39 with the notch at 35.94 MHz (-0.18%).
