@@ -4,8 +4,8 @@
 .include benches/fixture.inc
 
 * both tones are off during the search, which runs in .ac
-Vs sp mid dc 0 ac 1 sin(0 10m 39.5e6)
-Vs2 mid sn dc 0 sin(0 10m 40.5e6)
+Vs sp tone dc 0 ac 1 sin(0 10m 39.5e6)
+Vs2 tone sn dc 0 sin(0 10m 40.5e6)
 
 .include benches/trim.ctl
 
