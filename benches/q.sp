@@ -14,7 +14,7 @@ let code = 0
 dowhile code < 128
   alterparam code = $&code
   reset
-  ac lin 761 22e6 60e6
+  ac lin 734 20e6 75e6
   let z = v(xdut.tp) - v(xdut.tn)
   let zr = real(z)
   let zi = imag(z)

@@ -20,15 +20,16 @@ finding yet, the table says so, and the item is on signoff/pending.
        target, because the output leads only between the zero and the pole. A binary search from
        code 64 ends near code 0 for many targets.
      - high
-     - The search approaches from above: 16-code steps down from 127 until a lead, then a
-       bisection of an 18-code window. The benches' own .ac search follows the same rule.
+     - The search approaches from above: steps down from 127 until a lead, then a bisection of
+       the window one code beyond each side of the last step, then a one-code walk. The steps
+       are now 8 codes (finding 11). The benches' own .ac search follows the same rule.
      - ``logic`` (every target 0 to 127), ``calibration`` at every corner, ``ac`` and its trim
        search
    * - 2
      - The IM3 budget left out the resonator's gain on the cells' own distortion, which reaches the
        output about Q times higher.
      - high
-     - Not fixed. The first-cut cells measure -18 dBc in ``im3`` at typical against -40 dBc.
+     - Not fixed. The first-cut cells measure -20 dBc in ``im3`` at typical against -40 dBc.
      - ``im3`` at every corner; pending
    * - 3
      - A half-LSB offset present during the search and the finite-Q offset of the gain minimum
@@ -41,8 +42,8 @@ finding yet, the table says so, and the item is on signoff/pending.
      - A fixed negative-conductance pair at tens of uA gives several times the node loss, and
        the resonator oscillates.
      - high
-     - The pair runs at a few uA in 2 um devices. Its tail is a fixed current less a fraction of
-       the DAC's ``ineg`` output, which holds Q near 46 from code 0 to 127 at typical.
+     - The pair runs at a few uA in 2 um devices, its tail a copy of the DAC's ``ineg`` output.
+       Q is 35 to 48 over the codes at typical but 17 to 29 at ss_1p08V_85C.
      - ``q`` at all 128 codes at every corner
    * - 5
      - The gain window did not hold across corners, because the gain after calibration goes as
@@ -55,14 +56,15 @@ finding yet, the table says so, and the item is on signoff/pending.
      - The DAC range was stated in current while the cells' gm goes roughly as the square root
        of the current.
      - high
-     - The DAC is specified in gm. Its current runs from 108 to 235 units of 1/172 of the code-64
-       current, for gm steps below 0.6%.
+     - The DAC is specified in gm. Its current runs from 64 to 191 units, which spans -32% to +21%
+       of the code-64 gm at typical; the largest gm step is 0.91%, at code 0, above the plan's
+       0.6%, because the corners need the wider span.
      - ``gm_codes`` (the project's own bench)
    * - 7
      - Ringing after a 32-code step can outlast the 32-cycle wait and keep a wrong bit.
      - high
-     - Steps are at most 16 codes, the bisection window overlaps the coarse step, and Q is held
-       near 45.
+     - Steps are 8 codes, the bisection window overlaps the coarse step, and the search ends
+       with a one-code walk. Q is 35 to 48 at typical.
      - ``calibration`` at every corner
    * - 8
      - The auto-zero charge leaks through the network meant to set the lead.
@@ -106,18 +108,19 @@ the shortest simulation that shows it, where the part exists.
        calibration ended at code 0.
      - high
      - gm_input drops to a quarter of its current while the comparator is enabled, which cuts
-       the node swings by about 2.3. The same transient then leads by 63 degrees. The coarse step
-       stays at 16 codes; the model with compression is not built yet.
+       the node swings by about 2.3; the same transient then leads by 63 degrees. A trial fifteen
+       codes under the target still lagged, so the coarse step is now 8 codes, as suggested. The
+       model with compression is not built yet.
      - ``calibration``; the ``ac`` trim search runs in the same mode
    * - 12
      - The gyrator cells miss the IM3 budget, and 5 mS per device into floating capacitors
        costs more current than the power budget holds. Held.
      - high
-     - Not fixed. ``im3`` measures -18 dBc at typical against -40 dBc.
+     - Not fixed. ``im3`` measures -20 dBc at typical against -40 dBc.
      - ``im3``; pending
    * - 13
      - Node X multiplies the input pair's offset by Gm_in times R_X, 20 to 40, and no row sees
-       it at low supply. Held: the ``ac`` bench's X offset was -98 to +58 mV over three mismatch
+       it at low supply. Held: the ``ac`` bench's X offset was -91 to +106 mV over ten mismatch
        samples at typical.
      - high
      - Not built yet. A slow differential servo at X is on the pending list.

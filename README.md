@@ -12,7 +12,48 @@ Caunif is a self-calibrating image-reject filter for the 40 MHz first IF of a du
 
 ## Results
 
-RESULTS_TABLE
+Figures below are from the schematic (no block is drawn yet) and come from `signoff sim signoff/caunif.toml BENCH --corner CORNER` runs of the named bench on 2026-12-24, on the design as committed; CI reruns every one of them in `signoff run`. "Worst" is the worst of the five corners of the limits file. Rows marked open stand on signoff/pending with their reason.
+
+| Row | Limit | Typical | Worst corner | Bench | State |
+|---|---|---|---|---|---|
+| function_tt | >= 30 dB | 37.3 dB (code 46) | | calibration | met |
+| function | >= 30 dB | 37.3 dB | 23.6 dB at ss_1p08V_85C | calibration | open |
+| image_rejection | >= 30 dB | 37.3 dB | 24.5 dB at ss_1p08V_85C | ac | open |
+| notch | +-0.5% | -0.39% | -1.25% at ss_1p08V_85C, +0.95% at ff_1p32V_m20C | calibration | open |
+| gain | 5 to 15 dB | 7.5 dB | 2.0 dB at ss_1p08V_85C, 16.8 dB at ff_1p32V_m20C | ac | open |
+| noise | <= 90 nV/rtHz | 57.0 | 64.5 at ff_1p32V_85C | noise | met |
+| im3 | <= -40 dBc | -20.2 dBc | | im3 | open |
+| power | <= 3.6 mW (tt) | 3.15 mW | | power | met |
+| q_range | 35 to 70 | 35.4 to 48.4 | 16.5 to 28.5 at ss_1p08V_85C | q | open |
+| stability | >= 45 deg | 54.5 deg | 50.0 deg at ff_1p32V_m20C | stability | met |
+| startup | <= 5 us | 0.39 us | 0.58 us at ss_1p08V_85C | startup | met |
+| image_rejection_mismatch | >= 30 dB, 10 samples | 36.9 to 40.4 dB | | ac | met |
+| notch_mismatch | +-0.5%, 5 samples | -0.45% to +0.22% | | calibration | met |
+| logic_bench | 0 failures | 0 | | logic | met |
+| ir_yield, model_agreement | | not built | | model | open |
+| logic_setup, logic_hold, logic_route | | not built | | flow | open |
+| ir_stretch (stretch) | >= 40 dB | 37.3 dB | | ac | unmet |
+| im3_stretch (stretch) | <= -46 dBc | -20.2 dBc | | im3 | unmet |
+
+The project's own benches carry no row:
+
+| Bench | Figure | Typical |
+|---|---|---|
+| gm_codes | cell gm at codes 0, 64 and 127 | 1.82, 2.67 and 3.25 mS (-31.8% and +21.5% of code 64) |
+| gm_codes | largest and smallest gm step | 0.91% (at code 0) and 0.24% |
+| comparator_offset | residual offset after auto-zero, five mismatch samples | worst 0.155 mV at tt, 0.227 mV at ss_1p08V_m20C, 0.133 mV at ff_1p32V_85C |
+| comparator_offset | supply current when enabled, and when off | 69 uA and 2 nA |
+| ac | DC offset across node X, ten mismatch samples | -91 to +106 mV |
+
+The calibration at typical runs 16.9 us of pilot (19 trials of 32 cycles, the coarse search in 8-code steps) and takes about 10 minutes of ngspice.
+
+## Design summary
+
+Each gyrator cell is a lightly degenerated, cascoded NMOS pair at about 0.5 mA per device, with PMOS loads of which a fixed part follows the DAC and a trim part is set by a resistive-sense CMFB. A cross-coupled pair of long devices, whose tail copies the DAC's `ineg` output, sets the loaded Q. The DAC is one current-steering core of 64 base units and seven binary bits, mirrored to both tails, both negative-conductance pairs and gm_input, and all of it hangs off a constant-gm reference on rppd. While the comparator is enabled, gm_input runs at a quarter of its current so the 200 mVpp pilot does not compress the gyrator cells. The comparator has a CR lead network, an auto-zeroed preamplifier with output offset storage, a track and hold, and a StrongARM latch. doc/design_notes.md records how the design got here, and doc/design_review.rst the review findings and what covers each.
+
+## Open items
+
+signoff/pending lists every row not met, with its measured figure, and every part of the specification not built yet: the Python model, the logic's OpenROAD flow, the gyrator layout and its extracted configuration, three of the four planted faults, and a DC servo at node X. `make test` prints it after the sign-off runs.
 
 ## Tools
 

@@ -40,4 +40,12 @@ With the common mode fixed, the calibration at typical still ended at code 0. A 
 
 ## Notch locked 0.69% low
 
-The first calibration that converged at typical ended at code 38 with the notch at 35.75 MHz (-0.69%), the same code as the .ac search. The comparator's preamplifier lags by about 33 degrees at 36 MHz and its CR network led by only 12 degrees, so the comparator path still lagged where the output crosses zero phase, and the search locked about 1.5 codes low. The lead resistors are now 4 kOhm, which gives about 51 degrees of lead. The calibration at typical then ends at code 39 with the notch at 35.94 MHz (-0.18%).
+The first calibration that converged at typical ended at code 38 with the notch at 35.75 MHz (-0.69%), the same code as the .ac search. The comparator's preamplifier lags by about 33 degrees at 36 MHz and its CR network led by only 12 degrees, so the comparator path still lagged where the output crosses zero phase, and the search locked about 1.5 codes low. The lead resistors are now 4 kOhm, which gives about 51 degrees of lead. The calibration at typical then ended at code 39 with the notch at 35.94 MHz (-0.18%). The lead is fixed, and the preamplifier's lag moves with the corner, so the notch still misses at ss_1p08V_85C (-1.25%) and ff_1p32V_m20C (+0.95%).
+
+## Coarse trials of 16 codes still compressed
+
+After the DAC was re-centred, the calibration at typical ended at code 0 again, and so did three of its five mismatch samples. The target had moved to code 46, so the coarse trials were 47 (lagging, correctly) and then 31, fifteen codes below the target, where even the quarter-current gm_input leaves the gyrator compressed enough to lag. The search now steps down by 8 codes, so the first leading trial is at most eight codes under the target. The calibration at typical then ends at code 46 with 37.3 dB and the notch at -0.39%, and all five mismatch samples land within -0.45% and +0.22%. The longest search takes 22 decisions (19.6 us), so the transient now runs to 24 us.
+
+## Trim search broken by a node name in the IM3 bench
+
+The first `im3` runs reported a trim code of -0.5. The bench named a node `mid`, and in the .ac plots the vector v(mid) shadowed the bisection's own `mid`. The node is now `tone`.
