@@ -12,7 +12,7 @@ Caunif is a self-calibrating image-reject filter for the 40 MHz first IF of a du
 
 ## Results
 
-Figures below are from the schematic (no block is drawn yet) and come from `signoff sim signoff/caunif.toml BENCH --corner CORNER` runs of the named bench on 2026-12-24, on the design as committed; CI reruns every one of them in `signoff run`. "Worst" is the worst of the five corners of the limits file. Rows marked open stand on signoff/pending with their reason.
+Figures below are from the schematic (no block is drawn yet) and come from `signoff sim signoff/caunif.toml BENCH --corner CORNER` runs of the named bench on 2026-12-24, on the design as committed. CI reruns every bench that a row uses in `signoff run` (its 2026-12-24 run on a fresh clone gave the same corner figures); it does not run gm_codes and comparator_offset, which carry no row. "Worst" is the worst of the five corners of the limits file. Rows marked open stand on signoff/pending with their reason.
 
 | Row | Limit | Typical | Worst corner | Bench | State |
 |---|---|---|---|---|---|
@@ -22,9 +22,9 @@ Figures below are from the schematic (no block is drawn yet) and come from `sign
 | notch | +-0.5% | -0.39% | -1.25% at ss_1p08V_85C, +0.95% at ff_1p32V_m20C | calibration | open |
 | gain | 5 to 15 dB | 7.5 dB | 2.0 dB at ss_1p08V_85C, 16.8 dB at ff_1p32V_m20C | ac | open |
 | noise | <= 90 nV/rtHz | 57.0 | 64.5 at ff_1p32V_85C | noise | met |
-| im3 | <= -40 dBc | -20.2 dBc | | im3 | open |
+| im3 | <= -40 dBc | -20.2 dBc | -10.3 dBc at ff_1p32V_m20C | im3 | open |
 | power | <= 3.6 mW (tt) | 3.15 mW | | power | met |
-| q_range | 35 to 70 | 35.4 to 48.4 | 16.5 to 28.5 at ss_1p08V_85C | q | open |
+| q_range | 35 to 70 | 35.4 to 48.4 | 16.5 to 28.5 at ss_1p08V_85C, 98 to 135 at ff_1p32V_m20C | q | open |
 | stability | >= 45 deg | 54.5 deg | 50.0 deg at ff_1p32V_m20C | stability | met |
 | startup | <= 5 us | 0.39 us | 0.58 us at ss_1p08V_85C | startup | met |
 | image_rejection_mismatch | >= 30 dB, 10 samples | 36.9 to 40.4 dB | | ac | met |
@@ -33,7 +33,7 @@ Figures below are from the schematic (no block is drawn yet) and come from `sign
 | ir_yield, model_agreement | | not built | | model | open |
 | logic_setup, logic_hold, logic_route | | not built | | flow | open |
 | ir_stretch (stretch) | >= 40 dB | 37.3 dB | | ac | unmet |
-| im3_stretch (stretch) | <= -46 dBc | -20.2 dBc | | im3 | unmet |
+| im3_stretch (stretch) | <= -46 dBc | -20.2 dBc | -10.3 dBc at ff_1p32V_m20C | im3 | unmet |
 
 The project's own benches carry no row:
 
