@@ -2,6 +2,7 @@
 .include circuits/gyrator.sp
 .include circuits/caunif.sp
 .include benches/fixture.inc
+.include benches/code_pins.inc
 
 * both tones are off during the search, which runs in .ac
 Vs sp tone dc 0 ac 1 sin(0 10m 39.5e6)

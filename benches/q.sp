@@ -2,6 +2,7 @@
 .include circuits/gyrator.sp
 .include circuits/caunif.sp
 .include benches/fixture.inc
+.include benches/code_pins.inc
 
 Vs sp sn dc 0 ac 0
 Itank xdut.tn xdut.tp dc 0 ac 1

@@ -18,33 +18,17 @@ PILOT_HZ = 36e6
 PERIOD = 1 / PILOT_HZ
 STOP_US = 24
 CODE_BITS = ["d0", "d1", "d2", "d3", "d4", "d5", "d6"]
-STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 TRANSIENT = """\
 * calibration transient with the search logic in Icarus
-.include {header}
-.include {netlist}
-.include {stdcells}
-.include {root}/circuits/gyrator.sp
-.include {root}/circuits/caunif.sp
+{header}
+.include {root}/benches/fixture.inc
 * KLU takes a third of the time of the default solver here; .noise is not run in this deck
 .options klu
 
-Vdd vdd 0 {{vdd}}
-
-* 200 mVpp pilot from a 100 ohm source, through the package pins
+* 200 mVpp pilot from the 100 ohm source
 Vpilotp sp 0 sin(0 0.05 {pilot} 0 0 0)
 Vpilotn sn 0 sin(0 -0.05 {pilot} 0 0 0)
-Rsp sp a1 50
-Rsn sn a2 50
-Rpin1 a1 c1 0.0247
-Rpin2 a2 c2 0.0247
-Lpin1 c1 b1 3.15n
-Lpin2 c2 b2 3.15n
-Cpin1 b1 0 0.66p
-Cpin2 b2 0 0.66p
-Cac1 b1 inp 10n
-Cac2 b2 inn 10n
 
 * clock, rising edge centred on each rising zero crossing of the pilot
 Vclk clkd 0 pulse(0 {{vdd}} {edge} 0.2n 0.2n {high} {period})
@@ -54,13 +38,6 @@ Rclk clkd clk 50
 Vrst rstd 0 pwl(0 0 40n 0 40.2n {{vdd}})
 Vstart startd 0 {{vdd}}
 Vlow low 0 0
-
-XDUT vdd 0 inp inn outp outn clk cmp d0 d1 d2 d3 d4 d5 d6 dhalf daz den caunif
-
-* mixer-input model
-Rmix outp outn 10k
-Cmix1 outp 0 1p
-Cmix2 outn 0 1p
 
 * search logic; the instance lists each vector from its top bit down
 Abridge_in [ low low low low low low low low cmp startd rstd clk ]
@@ -92,12 +69,9 @@ echo "search_us = $&stop_us"
 
 AC = """\
 * calibration .ac at the code held by the logic
-.include {header}
-.include {netlist}
-.include {stdcells}
-.include {root}/circuits/gyrator.sp
-.include {root}/circuits/caunif.sp
+{header}
 .include {root}/benches/fixture.inc
+.include {root}/benches/code_pins.inc
 
 Vs sp sn dc 0 ac 1
 
@@ -159,12 +133,7 @@ def held_code_sweep(folder, code, paths):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    paths = {
-        "header": os.environ["SIGNOFF_HEADER"],
-        "netlist": os.environ["SIGNOFF_NETLIST"],
-        "stdcells": Path(os.environ["PDK_ROOT"]) / STDCELLS,
-        "root": ROOT,
-    }
+    paths = {"header": spice.header(), "root": ROOT}
     build_logic(folder)
     code, search_us = transient(folder, vdd, paths)
     freqs, gains = held_code_sweep(folder, code, paths)

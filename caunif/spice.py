@@ -8,6 +8,8 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[e
 # ngspice recovers from a singular matrix during the operating point with only a warning
 FAILURES = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed!", re.I | re.M)
 ROOT = Path(__file__).resolve().parent.parent
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+LEVELS = ["circuits/gyrator.sp", "circuits/caunif.sp"]
 
 
 class SimulationError(RuntimeError):
@@ -21,6 +23,18 @@ def write_spiceinit(folder):
     lines += [f"osdi '{path}'" for path in sorted(osdi.glob("*.osdi"))]
     lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
     Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def header(levels=LEVELS):
+    """Include lines of a command bench's deck: signoff's models and cells, the kit's standard
+    cells, and the levels above the leaf blocks."""
+    lines = [
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {Path(os.environ['PDK_ROOT']) / STDCELLS}",
+    ]
+    lines += [f".include {ROOT / level}" for level in levels]
+    return "\n".join(lines)
 
 
 def run(deck, folder):

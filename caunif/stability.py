@@ -13,7 +13,6 @@ import numpy as np
 from caunif import measure, spice
 
 ROOT = spice.ROOT
-STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SENSE_NET = "vcm"
 
 # loop name, block, the line of its parent that instantiates it, and its file
@@ -25,11 +24,10 @@ LOOPS = [
 
 DECK = """\
 * stability: Tian probe in the {loop} loop
-.include {header}
-.include {netlist}
-.include {stdcells}
+{header}
 .include probed.sp
 .include {root}/benches/fixture.inc
+.include {root}/benches/code_pins.inc
 .param probe_v=1 probe_i=0
 
 Vs sp sn dc 0 ac 0
@@ -93,7 +91,7 @@ def probed_netlist(netlist_text, loop, block, instance_line, parent_file):
     """Leaf block with the probe, and the parents with one instance moved onto it."""
     probed_name = f"{block}_probed"
     parts = [probed_block(subckt(netlist_text, block), block, probed_name)]
-    for name in ("circuits/gyrator.sp", "circuits/caunif.sp"):
+    for name in spice.LEVELS:
         text = (ROOT / name).read_text()
         if name == parent_file:
             pattern = re.compile(rf"^({re.escape(instance_line)}.*)\b{block}\s*$", re.M)
@@ -116,8 +114,7 @@ def run_loop(folder, loop, block, instance_line, parent_file):
     (folder / "probed.sp").write_text(probed_netlist(netlist, loop, block, instance_line, parent_file))
     node, source = node_names(loop, instance_line, parent_file)
     (folder / "loop.sp").write_text(DECK.format(
-        loop=loop, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-        stdcells=Path(os.environ["PDK_ROOT"]) / STDCELLS, root=ROOT, node=node, source=source,
+        loop=loop, header=spice.header(levels=[]), root=ROOT, node=node, source=source,
     ))
     spice.run("loop.sp", folder)
     first = np.loadtxt(folder / "voltage_run.txt", ndmin=2)
