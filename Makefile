@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl calibration test pytest signoff pending
+.PHONY: all rtl calibration test pytest signoff pending crossings
 
 all: calibration
 
@@ -27,3 +27,7 @@ pending:
 	@cat signoff/pending
 
 test: pytest signoff pending
+
+# once, outside CI: the crossings of the ranges; misses are recorded in doc/crossings.md, not fatal
+crossings: rtl
+	-$(SIGNOFF) run crossings/crossings.toml -v

@@ -1,7 +1,9 @@
 * Caunif in its bench: supply, package pins and mixer-input load
 * Each deck adds its own source between sp and sn.
 
-Vdd vdd 0 {vdd}
+* supply, constant unless a deck ramps it from zero
+.param ramp_start=1 ramp_time=1n
+Vdd vdd 0 pwl(0 {vdd*ramp_start} {ramp_time} {vdd})
 
 * 100 ohm differential source and package pins
 Rsp sp a1 50

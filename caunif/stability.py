@@ -1,7 +1,9 @@
-"""Stability bench: phase margin of every common-mode feedback loop, by a Tian probe.
+"""Stability bench: phase margin of every feedback loop of the filter, by a Tian probe.
 
-Each loop is broken at the gate of its sense amplifier, the net `vcm`, in a copy of the netlist
-in which one instance of the block carries the probe. The whole filter runs at code 64.
+Each loop is broken at the gates on its nets in a copy of the netlist in which one instance of
+the block carries the probe. A loop through a pair of nets is probed in its differential or
+common mode, with the sources of the two sides driven in or out of phase, and the loop gain is
+that of the half circuit. The whole filter runs at code 64.
 """
 import os
 import re
@@ -13,13 +15,18 @@ import numpy as np
 from caunif import measure, spice
 
 ROOT = spice.ROOT
-SENSE_NET = "vcm"
 
-# loop name, block, the line of its parent that instantiates it, and its file
+# loop name, block, the line of its parent that instantiates it, its file, and the cut nets with
+# the sign of the probe on each
+# The ring through the two cells' common-mode paths is positive feedback whose gain stays below
+# one at every frequency, so it has no phase margin; its gain margin is printed instead.
+RINGS = {"cell_ring"}
 LOOPS = [
-    ("gm_cell_a", "gm_cell", "XA ", "circuits/gyrator.sp"),
-    ("gm_cell_b", "gm_cell", "XB ", "circuits/gyrator.sp"),
-    ("gm_input", "gm_input", "XIN ", "circuits/caunif.sp"),
+    ("gm_cell_a", "gm_cell", "XA ", "circuits/gyrator.sp", [("vcm", 1)]),
+    ("gm_cell_b", "gm_cell", "XB ", "circuits/gyrator.sp", [("vcm", 1)]),
+    ("gm_input", "gm_input", "XIN ", "circuits/caunif.sp", [("vcm", 1)]),
+    ("offset_servo", "gm_input", "XIN ", "circuits/caunif.sp", [("sp", 1), ("sn", -1)]),
+    ("cell_ring", "gm_cell", "XA ", "circuits/gyrator.sp", [("inp", 1), ("inn", 1)]),
 ]
 
 DECK = """\
@@ -36,9 +43,9 @@ Vs sp sn dc 0 ac 0
 set num_threads=1
 set wr_singlescale
 op
-ac dec 40 1e3 1e10
-let vx = v({node})
-let ix = i({source})
+ac dec 40 10 1e10
+let vx = {voltage}
+let ix = {current}
 let vr = real(vx)
 let vi = imag(vx)
 let ir = real(ix)
@@ -47,9 +54,9 @@ wrdata voltage_run.txt vr vi ir ii
 alterparam probe_v = 0
 alterparam probe_i = 1
 reset
-ac dec 40 1e3 1e10
-let vx = v({node})
-let ix = i({source})
+ac dec 40 10 1e10
+let vx = {voltage}
+let ix = {current}
 let vr = real(vx)
 let vi = imag(vx)
 let ir = real(ix)
@@ -67,30 +74,32 @@ def subckt(text, name):
     return match.group(0)
 
 
-def probed_block(block_text, block, probed_name):
-    """The block under a new name, with its sense net cut at the amplifier's gate."""
+def probed_block(block_text, block, probed_name, nets):
+    """The block under a new name, with each net cut at the gates on it and a probe in the cut."""
     lines = block_text.splitlines()
     lines[0] = re.sub(rf"^\.subckt {block}\b", f".subckt {probed_name}", lines[0], flags=re.I)
-    cut = 0
-    for index, line in enumerate(lines):
-        words = line.split()
-        if len(words) > 5 and words[0].upper().startswith("X") and words[5].startswith("sg13_lv_") and words[2] == SENSE_NET:
-            words[2] = SENSE_NET + "_x"
-            lines[index] = " ".join(words)
-            cut += 1
-    if cut == 0:
-        raise ValueError(f"{block} has no amplifier gate on net {SENSE_NET}")
-    probe = [
-        f"Vprobe {SENSE_NET}_x {SENSE_NET} dc 0 ac {{probe_v}}",
-        f"Iprobe 0 {SENSE_NET}_x dc 0 ac {{probe_i}}",
-    ]
-    return "\n".join(lines[:-1] + probe + lines[-1:]) + "\n"
+    probes = []
+    for net, sign in nets:
+        cut = 0
+        for index, line in enumerate(lines):
+            words = line.split()
+            if len(words) > 5 and words[0].upper().startswith("X") and words[5].startswith("sg13_lv_") and words[2] == net:
+                words[2] = net + "_x"
+                lines[index] = " ".join(words)
+                cut += 1
+        if cut == 0:
+            raise ValueError(f"{block} has no gate on net {net}")
+        probes += [
+            f"Vprobe_{net} {net}_x {net} dc 0 ac {{{sign}*probe_v}}",
+            f"Iprobe_{net} 0 {net}_x dc 0 ac {{{sign}*probe_i}}",
+        ]
+    return "\n".join(lines[:-1] + probes + lines[-1:]) + "\n"
 
 
-def probed_netlist(netlist_text, loop, block, instance_line, parent_file):
+def probed_netlist(netlist_text, block, instance_line, parent_file, nets):
     """Leaf block with the probe, and the parents with one instance moved onto it."""
     probed_name = f"{block}_probed"
-    parts = [probed_block(subckt(netlist_text, block), block, probed_name)]
+    parts = [probed_block(subckt(netlist_text, block), block, probed_name, nets)]
     for name in spice.LEVELS:
         text = (ROOT / name).read_text()
         if name == parent_file:
@@ -102,19 +111,22 @@ def probed_netlist(netlist_text, loop, block, instance_line, parent_file):
     return "\n".join(parts)
 
 
-def node_names(loop, instance_line, parent_file):
+def probe_vectors(instance_line, parent_file, nets):
+    """The half circuit's voltage and current at the cut, as nutmeg expressions."""
     path = {"circuits/gyrator.sp": "xdut.xgyr.", "circuits/caunif.sp": "xdut."}[parent_file]
     path += instance_line.strip().lower() + "."
-    return f"{path}{SENSE_NET}_x", f"v.{path}vprobe"
+    voltage = " + ".join(f"({sign})*v({path}{net}_x)" for net, sign in nets)
+    current = " + ".join(f"({sign})*i(v.{path}vprobe_{net})" for net, sign in nets)
+    return f"({voltage})/{len(nets)}", f"({current})/{len(nets)}"
 
 
-def run_loop(folder, loop, block, instance_line, parent_file):
+def run_loop(folder, loop, block, instance_line, parent_file, nets):
     folder.mkdir(parents=True, exist_ok=True)
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    (folder / "probed.sp").write_text(probed_netlist(netlist, loop, block, instance_line, parent_file))
-    node, source = node_names(loop, instance_line, parent_file)
+    (folder / "probed.sp").write_text(probed_netlist(netlist, block, instance_line, parent_file, nets))
+    voltage, current = probe_vectors(instance_line, parent_file, nets)
     (folder / "loop.sp").write_text(DECK.format(
-        loop=loop, header=spice.header(levels=[]), root=ROOT, node=node, source=source,
+        loop=loop, header=spice.header(levels=[]), root=ROOT, voltage=voltage, current=current,
     ))
     spice.run("loop.sp", folder)
     first = np.loadtxt(folder / "voltage_run.txt", ndmin=2)
@@ -126,15 +138,20 @@ def run_loop(folder, loop, block, instance_line, parent_file):
         first[:, 1] + 1j * first[:, 2], first[:, 3] + 1j * first[:, 4],
         second[:, 1] + 1j * second[:, 2], second[:, 3] + 1j * second[:, 4],
     )
-    return measure.phase_margin_deg(freqs, loop_gain), abs(loop_gain[0])
+    np.savetxt(folder / "loop_gain.txt", np.column_stack([freqs, loop_gain.real, loop_gain.imag]))
+    return freqs, loop_gain
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    for loop, block, instance_line, parent_file in LOOPS:
-        margin, dc_gain = run_loop(folder / loop, loop, block, instance_line, parent_file)
-        print(f"{loop}_loop_gain_db = {20 * np.log10(dc_gain):.1f}")
-        print(f"phase_margin_deg = {margin:.1f}")
+    for loop, block, instance_line, parent_file, nets in LOOPS:
+        freqs, loop_gain = run_loop(folder / loop, loop, block, instance_line, parent_file, nets)
+        peak = 20 * np.log10(np.max(np.abs(loop_gain)))
+        print(f"{loop}_loop_gain_db = {20 * np.log10(abs(loop_gain[0])):.1f}")
+        if loop in RINGS:
+            print(f"{loop}_gain_margin_db = {-peak:.1f}")
+        else:
+            print(f"phase_margin_deg = {measure.phase_margin_deg(freqs, loop_gain):.1f}")
 
 
 if __name__ == "__main__":

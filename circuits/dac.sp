@@ -111,8 +111,8 @@ XMO3 o3 gf vdd vdd sg13_lv_pmos w=20u l=1u ng=2 ad=4p as=4p pd=21.4u ps=21.4u ; 
 XMC3 ineg1 vcp o3 vdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=2p as=2p pd=11.4u ps=11.4u ; 2 cascode units
 XMO4 o4 gf vdd vdd sg13_lv_pmos w=20u l=1u ng=2 ad=4p as=4p pd=21.4u ps=21.4u ; 2 mirror units
 XMC4 ineg2 vcp o4 vdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=2p as=2p pd=11.4u ps=11.4u ; 2 cascode units
-XMO5 o5 gf vdd vdd sg13_lv_pmos w=50u l=1u ng=5 ad=10p as=10p pd=53.5u ps=53.5u ; 5 mirror units
-XMC5 iin vcp o5 vdd sg13_lv_pmos w=25u l=0.5u ng=5 ad=5p as=5p pd=28.5u ps=28.5u ; 5 cascode units
+XMO5 o5 gf vdd vdd sg13_lv_pmos w=10u l=1u ng=1 ad=2p as=2p pd=10.7u ps=10.7u ; 1 mirror unit
+XMC5 iin vcp o5 vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1p as=1p pd=5.7u ps=5.7u ; 1 cascode unit
 
 * wire
 C1 g vss 10f
