@@ -2,8 +2,8 @@
 .subckt gm_input vdd vss inp inn xp xn itail icm cal
 
 * input pair
-XM1 dn inp s1 vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=2.72p as=3.4p pd=19.4u ps=22.7u ; drain on xn, so a positive input drives current into xp; 8 um2 for offset, long L for R_X
-XM2 dp inn s2 vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=2.72p as=3.4p pd=19.4u ps=22.7u ; matches XM1
+XM1 dn inp s1 vss sg13_lv_nmos w=32u l=1u ng=8 ad=5.44p as=6.12p pd=37.4u ps=42.1u ; drain on xn, so a positive input drives current into xp; 32 um2, because the servo's residual is this pair's offset
+XM2 dp inn s2 vss sg13_lv_nmos w=32u l=1u ng=8 ad=5.44p as=6.12p pd=37.4u ps=42.1u ; matches XM1
 XRD s1 s2 vss rppd w=1u l=2.2u b=0 ; gm R / 2 near 0.3, as in the gyrator cell
 
 * cascodes, for R_X
@@ -34,9 +34,9 @@ XMI1 lad icm vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=2.6u ps=2.
 XMI2 lad lad vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=4.6u ps=4.6u ; the ladder's top can come within 0.15 V of vdd
 XMI3 vcas lad vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=4.6u ps=4.6u ; 1:1
 
-* ladder: input bias a replica Vgs plus 0.25 V, X 60 mV and the cascode gates 0.2 V above it
-XMR0 rbot rbot vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=2.6u ps=2.6u ; replica of the input devices' Vgs at their current density
-XR1 vin rbot vss rppd w=0.5u l=95u b=0 ; 50 kOhm, 0.25 V at 5 uA
+* ladder: input bias a replica Vgs plus 0.3 V, X 60 mV and the cascode gates 0.2 V above it
+XMR0 rbot rbot vss vss sg13_lv_nmos w=5u l=1u ng=1 ad=1.45p as=1.45p pd=5.6u ps=5.6u ; replica of the input devices' Vgs at their current density
+XR1 vin rbot vss rppd w=0.5u l=114u b=0 ; 60 kOhm, 0.3 V at 5 uA
 XR2 vx vin vss rppd w=0.5u l=22.8u b=0 ; 12 kOhm, 60 mV
 XR3 vcas vx vss rppd w=0.5u l=53u b=0 ; 28 kOhm, 0.14 V, so the input devices keep 0.2 V across them
 XCB1 vx vss cap_cmim w=25.8u l=25.8u ; bypass, as in the gyrator cell
@@ -70,8 +70,8 @@ XRS2 xn sn vss rhigh w=0.5u l=735u b=0 ; 2 MOhm
 XCS1 sp sn cap_cmim w=51.6u l=51.6u ; 4 pF
 XCS2 sn sp cap_cmim w=51.6u l=51.6u ; 4 pF, plates reversed so both sides see one bottom plate
 XMS0 stail itail vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.73p as=0.73p pd=5.6u ps=5.6u ; 15 uA, follows the DAC
-XMS1 xp sp stail vss sg13_lv_nmos w=60u l=4u ng=6 ad=8.7p as=10.2p pd=62.9u ps=73.4u ; weak inversion for the most gm per uA, 240 um2 for a small own offset
-XMS2 xn sn stail vss sg13_lv_nmos w=60u l=4u ng=6 ad=8.7p as=10.2p pd=62.9u ps=73.4u ; matches XMS1
+XMS1 xp sp stail vss sg13_lv_nmos w=60u l=8u ng=6 ad=8.7p as=10.2p pd=62.9u ps=73.4u ; weak inversion for the most gm per uA, long L for R_X
+XMS2 xn sn stail vss sg13_lv_nmos w=60u l=8u ng=6 ad=8.7p as=10.2p pd=62.9u ps=73.4u ; matches XMS1
 
 * wire
 CW1 xp vss 20f
