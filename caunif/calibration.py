@@ -88,6 +88,19 @@ wrdata gain.txt gain
 """
 
 
+SEARCH = """\
+* calibration: the benches' own .ac trim search on the same netlist, for comparison
+{header}
+.include {root}/benches/fixture.inc
+.include {root}/benches/code_pins.inc
+
+Vs sp sn dc 0 ac 1
+
+.include {root}/benches/trim.ctl
+.end
+"""
+
+
 def code_lines(threshold):
     return "\n".join(
         f"let code = code + {2**bit} * (v({name})[last] gt {threshold})" for bit, name in enumerate(CODE_BITS)
@@ -121,6 +134,11 @@ def transient(folder, vdd, paths):
     return int(spice.one(found, "code")), spice.one(found, "search_us")
 
 
+def ac_search(folder, paths):
+    (folder / "search.sp").write_text(SEARCH.format(**paths))
+    return int(spice.one(spice.figures(spice.run("search.sp", folder)), "trim_code"))
+
+
 def held_code_sweep(folder, code, paths):
     (folder / "ac.sp").write_text(AC.format(**paths, code=code))
     spice.run("ac.sp", folder)
@@ -139,6 +157,7 @@ def main():
     freqs, gains = held_code_sweep(folder, code, paths)
     notch = measure.least_gain_hz(freqs, gains)
     print(f"code = {code}")
+    print(f"ac_search_code = {ac_search(folder, paths)}")
     print(f"search_us = {search_us:.3f}")
     print(f"notch_mhz = {notch / 1e6:.4f}")
     print(f"notch_error_pct = {measure.notch_error_pct(notch):.4f}")

@@ -140,3 +140,64 @@ the shortest simulation that shows it, where the part exists.
      - Not built yet. The gyrator layout, its configuration of kind analog, and the use of its
        extracted netlist in ``ac``, ``q`` and ``calibration`` are on the pending list.
      - none yet
+
+Review of the second cut
+------------------------
+
+The revised plan for the second cut of the gyrator cell, the DAC, the notch budget, the servo at
+X and the layout was reviewed once more against the measured split of the first cut. The findings
+keep the numbers of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The cell rules could not meet the IM3 row within the power row: degeneration alone needs
+       1.6 to 2 mA per cell for -66 dBc, and at -66 dBc the output is still -37 to -41 dBc.
+     - high
+     - Each cell must reach -70 dBc of its own at 27 mV per tone at -20 and 85 C, with its cubic
+       term cancelled by a cross-coupled auxiliary pair (derivative superposition) rather than
+       diluted, within 1.2 mA.
+     - ``cell_im3`` (the project's own one-cell bench, at three temperatures); ``im3`` at every
+       corner
+   * - 12
+     - The Q rules held Q in 35 to 70 only in a narrow corner of the options, because the loss
+       terms scale differently over codes and R_X was far below 150 kOhm.
+     - high
+     - The defined loss is a small copy of the cell's own pair and the negative-conductance pair
+       takes a DAC output, both in the tails' ratio. gm_input has cascodes, loads in saturation
+       and 1 MOhm sense resistors, so R_X is 180 kOhm at typical.
+     - ``q`` at every code and corner; the Q split at three corners in the design notes
+   * - 13
+     - The lock point no longer sat on the notch, and a CR lead cannot stay within 3 degrees
+       over corners because its lead falls as R C rises while the poles' lag grows.
+     - high
+     - The lead comes from left-half-plane zeros of rppd and MIM, behind a DC block near
+       3 MHz.
+     - ``comparator_path`` (the project's own bench, at every corner); ``notch`` and
+       ``notch_mismatch``
+   * - 14
+     - The comparator's residual offset in the quarter-current mode was worth 0.12 to 0.18 % of
+       notch alone, and the pilot's compression had no line in the notch budget.
+     - high
+     - The offset storage covers the latch, and the residual must stay under 0.12 mV. The
+       compression must move the notch by under 0.1 %.
+     - ``comparator_offset`` with mismatch samples at typical and the slow corners;
+       ``compression`` (the project's own bench, a transient at the trimmed code against .ac)
+   * - 15
+     - A capacitance-only extraction cannot see the resistance of the array wiring, worth
+       2.5e-3 of 1/Q per ohm.
+     - medium
+     - The arrays are fed by TopMetal trees of at most 0.1 Ohm per side, printed by the layout
+       script from the drawn geometry.
+     - ``make layout`` prints the tree resistance of every array; ``q`` on the extracted core
+
+The same review found the servo at X sound on loss, notch and settling, but short of phase margin
+at a 100 kHz corner. Its sensing network now has its corner at 5 kHz, and the ``stability`` bench
+probes its loop at every corner.
