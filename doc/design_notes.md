@@ -49,3 +49,15 @@ After the DAC was re-centred, the calibration at typical ended at code 0 again, 
 ## Trim search broken by a node name in the IM3 bench
 
 The first `im3` runs reported a trim code of -0.5. The bench named a node `mid`, and in the .ac plots the vector v(mid) shadowed the bisection's own `mid`. The node is now `tone`.
+
+## R_X of gm_input at 40 kOhm
+
+The plan needs R_X of 150 kOhm or more, so that the loss coupled through C3 stays near 2.7e-3 of 1/Q. An .ac run of the first-cut gm_input alone at tt, fed by 6 uA and 5 uA bias currents, gave 40 kOhm across X at 36 MHz. The input pair at L = 0.13 um had an output conductance of 28 uS per device at 32 uA, and its degeneration raised that resistance only by 1.2. We added NMOS cascodes biased 0.2 V above the input level from the ladder and moved the pair to L = 1 um, which gave 96 kOhm. The rest was the PMOS loads, which at 8/4 um ran with 0.57 V of overdrive and sat in triode with 0.49 V across them. At 48/2 um they keep 0.2 V of overdrive and stay saturated down to 1.08 V. With 1 MOhm common-mode sense resistors and a long servo pair, the same run gives 182 kOhm at 36 MHz.
+
+## Offset at X held by a servo
+
+C3 blocks DC, so the differential level at X is set by R_X alone, and the first cut showed -91 to +106 mV over ten mismatch samples. gm_input now has a differential servo: 2 MOhm rhigh resistors from each side of X into 8 pF of floating MIM (5 kHz), and a weak-inversion pair at 9 uA per side that pulls the high side down. Its loop has 23 dB of DC gain and crosses near 40 kHz with 85 degrees of margin (`stability` at tt, loop `offset_servo`). With the first servo the `ac` bench gave -8.5 to +9.8 mV over its ten samples at tt, because the residual is the input pair's own offset times Gm_in over the servo's gm. Four times the pair's area (32/1 um) brought it to -5.7 to +6.8 mV.
+
+## Start-up bench too slow for CI
+
+The first whole-filter start-up bench ran two supply ramps for 10 us each with gear integration, reltol 1e-4 and 1 ns steps, and had not finished after 17 CPU minutes at tt. Each run now lasts 5.5 us past the point where the supply reaches 90 %, so a loop that never settles still reads above the 5 us limit, and it runs with KLU, default tolerances and 2 ns steps. Both ramps take 4.8 CPU minutes at tt. The code and control pins were also driven at the full supply while the supply itself ramped from zero. They now follow the supply through voltage-controlled sources in the bench.
