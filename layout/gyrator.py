@@ -302,23 +302,24 @@ def draw_cell(layout, kit):
         device = kit.device("cmim", w=f"{side}u", l=f"{side}u")
         x0 = snap(columns[CHANNEL[-1]] + 2.0 - side)
         canvas.place(device, x0, y)
-        via_stack(canvas, columns[bottom], y + side / 2, "m5")
+        via_stack(canvas, columns[bottom], y + side / 2)
         tab = columns[top]
-        canvas.box("tm1", tab - 1.0, y - 3.5, tab + 1.0, y + 1.0)
+        middle = x0 + side / 2
+        canvas.box("tm1", min(tab, middle) - 1.0, y - 3.5, max(tab, middle) + 1.0, y - 1.5)
+        canvas.box("tm1", middle - 1.0, y - 3.5, middle + 1.0, y + 1.0)
         canvas.box("m5", tab - 0.5, y - 3.1, tab + 0.5, y - 1.9)
         canvas.box("tv1", tab - 0.21, y - 2.71, tab + 0.21, y - 2.29)
-        via_stack(canvas, tab, y - 2.5, "m4")
+        via_stack(canvas, tab, y - 2.5)
         y += side + 6.0
     assert y < height, "the capacitors do not fit beside the rows"
     return cell, columns, height
 
 
-def via_stack(canvas, x, y, upto):
-    """M3 column to M4, and on to M5 when asked."""
+def via_stack(canvas, x, y):
+    """M3 column up to Metal5."""
     canvas.box("v3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     canvas.box("m4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    if upto == "m5":
-        canvas.box("v4", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    canvas.box("v4", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
 # capacitor matrix
@@ -453,7 +454,7 @@ def draw_top(canvas, kit, layout):
     sides = [(1, {"inp": "tp", "inn": "tn", "outp": "yp", "outn": "yn"}),
              (-1, {"inp": "yp", "inn": "yn", "outp": "tn", "outn": "tp"})]
     stub_y = {"inp": 115.0, "inn": 125.0, "outp": 135.0, "outn": 145.0}
-    low = cell_y + min(stub_y.values()) - 5.0
+    low = min(bottom, cell_y + min(stub_y.values()) - 5.0)
     for sign, nets in sides:
         for port, net in nets.items():
             column = cell_x + columns[port]
