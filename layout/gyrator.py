@@ -108,7 +108,9 @@ COLUMNS = 11
 ROWS = "TYTTYTYTTYT"
 LINES = {"T": [("tp", 8), ("tn", 8), ("xp", 5), ("xn", 5)], "Y": [("yp", 10), ("yn", 10)]}
 GROUP = {"T": ["C3P", "C3N", "C1", "CTP", "CTN"], "Y": ["CG", "CYP", "CYN"]}
-TRUNKS = [("xn", 10), ("xp", 10), ("yn", 10), ("yp", 10), ("tn", 10), ("tp", 10)]
+TRUNKS = [("tp", 10), ("tn", 10), ("yp", 10), ("yn", 10), ("xp", 10), ("xn", 10)]
+STUB_Y = {"inp": 112.0, "inn": 126.0, "outp": 140.0, "outn": 154.0}
+STUB = 12.0
 TRUNK_GAP = 5.0
 
 
@@ -289,8 +291,19 @@ def draw_cell(layout, kit):
     # channel: one M3 column per net, full height
     channel = snap(cell.dbbox().right + 1.5)
     columns = {net: channel + i * COLUMN for i, net in enumerate(CHANNEL)}
+    # each column spans only what it joins, so inner nodes carry little wire
+    reach = {net: [ty for n, ty, _ in tracks if n == net] for net in CHANNEL}
+    for net in PORTS:
+        reach[net] += [STUB_Y.get(net, height - 1.0), height - 0.5]
+    for net in ("vdd", "vss"):
+        reach[net].append(0.0)
+    y = 6.0
+    for name, top, bottom, side in CELL_CAPS:
+        reach[bottom].append(y + side / 2)
+        reach[top].append(y - 2.5)
+        y += side + 6.0
     for net, cx in columns.items():
-        canvas.box("m3", cx - 0.13, 0.0, cx + 0.13, height)
+        canvas.box("m3", cx - 0.13, min(reach[net]) - 0.5, cx + 0.13, max(reach[net]) + 0.5)
     for net, ty, x0 in tracks:
         cx = columns[net]
         canvas.box("m2", x0, ty - 0.1, cx + 0.15, ty + 0.1)
@@ -453,8 +466,9 @@ def draw_top(canvas, kit, layout):
     # cell ports onto the trunks, on Metal4 stubs
     sides = [(1, {"inp": "tp", "inn": "tn", "outp": "yp", "outn": "yn"}),
              (-1, {"inp": "yp", "inn": "yn", "outp": "tn", "outn": "tp"})]
-    stub_y = {"inp": 115.0, "inn": 125.0, "outp": 135.0, "outn": 145.0}
-    low = min(bottom, cell_y + min(stub_y.values()) - 5.0)
+    stub_y = STUB_Y
+    low = min(bottom, cell_y + min(stub_y.values()) - 8.0)
+    stubs = []
     for sign, nets in sides:
         for port, net in nets.items():
             column = cell_x + columns[port]
@@ -462,11 +476,15 @@ def draw_top(canvas, kit, layout):
             x0, x1 = trunk_x[net]
             col = sign * column
             tx0, tx1 = sorted((-sign * x0, -sign * x1))
-            canvas.box("m4", min(col - 0.4, tx0), y - 1.0, max(col + 0.4, tx1), y + 1.0)
-            canvas.via_array("v3", col - 0.13, y - 1.0, col + 0.13, y + 1.0, 0.19, 0.29)
-            canvas.via_array("v4", tx0 + 0.3, y - 0.9, tx1 - 0.3, y + 0.9, 0.19, 0.29)
-            canvas.box("m5", tx0, y - 1.0, tx1, y + 1.0)
-            canvas.via_array("tv1", tx0 + 0.6, y - 0.6, tx1 - 0.6, y + 0.6, 0.42, 0.42)
+            # Metal4 and Metal5 in parallel, wide, under the other trunks
+            half = STUB / 2
+            a, b = min(col - 0.4, tx0), max(col + 0.4, tx1)
+            canvas.box("m4", a, y - half, b, y + half)
+            canvas.box("m5", a, y - half, b, y + half)
+            canvas.via_array("v3", col - 0.13, y - half, col + 0.13, y + half, 0.19, 0.29)
+            canvas.via_array("v4", a + 0.3, y - half + 0.3, b - 0.3, y + half - 0.3, 0.19, 1.0)
+            canvas.via_array("tv1", tx0 + 0.6, y - half + 0.6, tx1 - 0.6, y + half - 0.6, 0.42, 0.42)
+            stubs.append((sign, net, abs(col - (tx0 + tx1) / 2), y))
     for net, (x0, x1) in trunk_x.items():
         for sign in (1, -1):
             canvas.box("tm1", sign * x0, low, sign * x1, top)
