@@ -23,7 +23,6 @@ set num_threads=1
 ac lin 801 20e6 60e6
 let z = mag(v(tp) - v(tn))
 meas ac zpeak max z
-meas ac fpeak when z=zpeak
 let edge = zpeak / sqrt(2)
 meas ac flow when z=edge rise=1
 meas ac fhigh when z=edge fall=1

@@ -92,7 +92,9 @@ CELL_CAPS = [
 ]
 
 PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "itail", "ineg", "icm"]
-CHANNEL = PORTS + ["s1", "s2", "d1", "d2", "vcasc", "pref", "ctail", "sneg", "lad", "rbot", "vref", "pa", "pc", "vcm"]
+CHANNEL = ["itail", "vdd", "outp", "inp", "vss", "inn", "outn", "icm", "ineg", "s1", "s2", "d1", "d2", "vcasc",
+           "pref", "ctail", "sneg", "lad", "rbot", "vref", "pa", "pc", "vcm"]
+PAIRS = [("outp", "outn"), ("inp", "inn"), ("d1", "d2"), ("s1", "s2"), ("pa", "pc")]
 
 # Unit-capacitor arrays of circuits/gyrator.sp: plus net, minus net, units, plates alternate
 ARRAYS = {
@@ -104,10 +106,13 @@ ARRAYS = {
 UNIT = 13.9
 PITCH = 20.0
 COLUMNS = 11
-# Row kinds from bottom to top. "T" rows carry the tp, tn, xp and xn lines, "Y" rows yp and yn.
-ROWS = "TYTTYTYTTYT"
-LINES = {"T": [("tp", 8), ("tn", 8), ("xp", 5), ("xn", 5)], "Y": [("yp", 10), ("yn", 10)]}
-GROUP = {"T": ["C3P", "C3N", "C1", "CTP", "CTN"], "Y": ["CG", "CYP", "CYN"]}
+# Row kinds from bottom to top: "T" rows carry xp, tp, tn and xn, "Y" and "Z" rows yp and yn in either
+# order. Every T or X line then lies beside a yp line as often as beside a yn line, so the wiring adds
+# no differential coupling between the gyrator's nodes. The right-hand trunks swap yp and yn likewise.
+ROWS = "TZTTYTYTTZT"
+LINES = {"T": [("xp", 5), ("tp", 8), ("tn", 8), ("xn", 5)], "Y": [("yp", 10), ("yn", 10)], "Z": [("yn", 10), ("yp", 10)]}
+GROUP = {"T": ["C3P", "C3N", "C1", "CTP", "CTN"], "Y": ["CG", "CYP", "CYN"], "Z": ["CG", "CYP", "CYN"]}
+RIGHT = {"yp": "yn", "yn": "yp"}
 TRUNKS = [("tp", 10), ("tn", 10), ("yp", 10), ("yn", 10), ("xp", 10), ("xn", 10)]
 STUB_Y = {"inp": 112.0, "inn": 126.0, "outp": 140.0, "outn": 154.0}
 STUB = 12.0
@@ -169,6 +174,27 @@ class Kit:
         return sorted(boxes)
 
 
+def track_order(nets, room):
+    """Tracks for a row: each pair straddles the supply, so both halves see the same neighbours,
+    and the other nets follow after an empty track where there is room."""
+    pairs = [pair for pair in PAIRS if set(pair) <= nets]
+    supply = [net for net in ("vss", "vdd") if net in nets]
+    others = sorted(nets - {n for pair in pairs for n in pair} - set(supply), key=CHANNEL.index)
+    fits = int((room - 0.2 - 0.145) / TRACK) + 1
+    spread = len(pairs) * 2 + len(supply) + len(others) + 2 * max(0, len(pairs) - 1) + bool(others) <= fits
+    order = []
+    for p, _ in pairs:
+        order += [p] + [None] * (spread and p != pairs[-1][0])
+    order += supply
+    for _, n in reversed(pairs):
+        order += [None] * (spread and n != pairs[-1][1]) + [n]
+    if others and order and len(order) + len(others) < fits:
+        order.append(None)
+    order += others
+    assert len(order) <= fits, (nets, room)
+    return order
+
+
 def mos_unit(kit, kind, w, l, ng):
     cell = kit.device(kind, w=f"{w}u", l=f"{l}u", ng=ng)
     finger = w / ng
@@ -205,13 +231,12 @@ def draw_cell(layout, kit):
                 units.append((drain, gate, source, size))
         fingers = [size[0] / size[2] for *_, size in units]
         band = min(fingers)
-        sd_nets = sorted({n for d, g, s, _ in units for n in (d, s)}, key=CHANNEL.index)
-        gate_nets = sorted({g for d, g, s, _ in units}, key=CHANNEL.index)
-        assert len(sd_nets) * TRACK <= band + 0.05, (pattern, sd_nets)
-        sd_y = {net: y + 0.2 + i * TRACK for i, net in enumerate(sd_nets)}
+        sd_nets = track_order({n for d, g, s, _ in units for n in (d, s)}, band)
+        gate_nets = track_order({g for d, g, s, _ in units}, 3.0)
+        sd_y = {net: y + 0.2 + i * TRACK for i, net in enumerate(sd_nets) if net}
         top = max(fingers)
         gate_base = y + top + 1.3
-        gate_y = {net: gate_base + 0.3 + i * TRACK for i, net in enumerate(gate_nets)}
+        gate_y = {net: gate_base + 0.3 + i * TRACK for i, net in enumerate(gate_nets) if net}
         band_top = gate_base + 0.3 + len(gate_nets) * TRACK + 0.1
 
         x = 0.0
@@ -269,12 +294,12 @@ def draw_cell(layout, kit):
 
     # resistors, upright, pads run to tracks below and above
     x = 0.0
-    bottom_nets = sorted({r[2] for r in CELL_RESISTORS}, key=CHANNEL.index)
-    top_nets = sorted({r[3] for r in CELL_RESISTORS}, key=CHANNEL.index)
-    bottom_y = {net: y + 0.2 + i * TRACK for i, net in enumerate(bottom_nets)}
+    bottom_nets = track_order({r[2] for r in CELL_RESISTORS}, 3.0)
+    top_nets = track_order({r[3] for r in CELL_RESISTORS}, 3.0)
+    bottom_y = {net: y + 0.2 + i * TRACK for i, net in enumerate(bottom_nets) if net}
     base = y + 0.4 + len(bottom_nets) * TRACK + 1.0
     longest = max(r[5] for r in CELL_RESISTORS)
-    top_y = {net: base + longest + 1.5 + i * TRACK for i, net in enumerate(top_nets)}
+    top_y = {net: base + longest + 1.5 + i * TRACK for i, net in enumerate(top_nets) if net}
     for name, model, low, high, w, l in CELL_RESISTORS:
         device = kit.device(model, w=f"{w}u", l=f"{l}u", b=0)
         canvas.place(device, x + 0.2, base)
@@ -341,10 +366,11 @@ def assign_units():
     """Spread each array over its rows in point-symmetric pairs, so every centroid is the matrix centre."""
     half_x, half_y = COLUMNS // 2, len(ROWS) // 2
     slots = {kind: [] for kind in "TY"}
+    group = {"T": "T", "Y": "Y", "Z": "Y"}
     for r, kind in enumerate(ROWS):
         for c in range(COLUMNS):
-            slots[kind].append((c - half_x, r - half_y))
-    assert ROWS == ROWS[::-1], "rows must be symmetric"
+            slots[group[kind]].append((c - half_x, r - half_y))
+    assert [group[k] for k in ROWS] == [group[k] for k in ROWS[::-1]], "rows must be symmetric"
     placed = {}
     # C3P takes the centre, and C3N a triple whose mirrors become dummies; the rest go in pairs
     placed[(0, 0)] = "C3P"
@@ -451,12 +477,18 @@ def draw_top(canvas, kit, layout):
     cell, columns, height = draw_cell(layout, kit)
     edge = max(-left, right)
 
-    # trunks on TopMetal1 beside the matrix, mirrored
-    trunk_x = {}
+    # trunks on TopMetal1 beside the matrix
+    slots = {}
     x = edge + TRUNK_GAP
     for net, width in reversed(TRUNKS):
-        trunk_x[net] = (x, x + width)
+        slots[net] = (x, x + width)
         x += width + TRUNK_GAP
+
+    def trunk(net, sign):
+        if sign > 0:
+            return -slots[net][1], -slots[net][0]
+        return slots[RIGHT.get(net, net)]
+
     outer = x - TRUNK_GAP
     cell_x = -(outer + 5.0 + cell.dbbox().right)
     cell_y = snap((top - height) / 2)
@@ -473,9 +505,8 @@ def draw_top(canvas, kit, layout):
         for port, net in nets.items():
             column = cell_x + columns[port]
             y = cell_y + stub_y[port]
-            x0, x1 = trunk_x[net]
             col = sign * column
-            tx0, tx1 = sorted((-sign * x0, -sign * x1))
+            tx0, tx1 = trunk(net, sign)
             # Metal4 and Metal5 in parallel, wide, under the other trunks
             half = STUB / 2
             a, b = min(col - 0.4, tx0), max(col + 0.4, tx1)
@@ -485,13 +516,14 @@ def draw_top(canvas, kit, layout):
             canvas.via_array("v4", a + 0.3, y - half + 0.3, b - 0.3, y + half - 0.3, 0.19, 1.0)
             canvas.via_array("tv1", tx0 + 0.6, y - half + 0.6, tx1 - 0.6, y + half - 0.6, 0.42, 0.42)
             stubs.append((sign, net, abs(col - (tx0 + tx1) / 2), y))
-    for net, (x0, x1) in trunk_x.items():
+    for net in slots:
         for sign in (1, -1):
-            canvas.box("tm1", sign * x0, low, sign * x1, top)
+            x0, x1 = trunk(net, sign)
+            canvas.box("tm1", x0, low, x1, top)
     for net, ya, yb in lines:
         canvas.box("tm2", -outer, ya, outer, yb)
         for sign in (1, -1):
-            x0, x1 = sorted((sign * trunk_x[net][0], sign * trunk_x[net][1]))
+            x0, x1 = trunk(net, sign)
             canvas.via_array("tv2", x0 + 0.6, ya + 0.6, x1 - 0.6, yb - 0.6, 0.9, 1.06)
 
     # supplies: both cells' columns run down to bars under the matrix
@@ -513,9 +545,9 @@ def draw_top(canvas, kit, layout):
     for net in ("vdd", "vss"):
         canvas.label("m3", net, cell_x + columns[net], label_y)
     for net in ("tp", "tn", "xp", "xn"):
-        x0, x1 = trunk_x[net]
-        canvas.label("tm1", net, -(x0 + x1) / 2, low + 2.0)
-    return placed, lines, trunk_x, (cell_x, cell_y, height, columns), (left, bottom, right, top), outer
+        x0, x1 = trunk(net, 1)
+        canvas.label("tm1", net, (x0 + x1) / 2, low + 2.0)
+    return placed, lines, trunk, stubs, (left, bottom, right, top), outer
 
 
 def write_schematic():
