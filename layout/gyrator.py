@@ -19,7 +19,7 @@ LAYERS = {
 }
 
 # Sheet resistance in ohm/sq, typical, from the kit's sg13g2_typ.itf (libs.tech/parasitics/itf)
-SHEET = {"tm1": 0.018, "tm2": 0.011}
+SHEET = {"m4": 0.088, "m5": 0.088, "tm1": 0.018, "tm2": 0.011}
 
 # gm_cell rows, bottom to top. Each row: kind, pattern, and for each letter the device, its nets
 # (drain, gate, source) and its unit (w, l, ng). "d" is a dummy of the row's first unit, tied off.
@@ -113,9 +113,10 @@ ROWS = "TZTTYTYTTZT"
 LINES = {"T": [("xp", 5), ("tp", 8), ("tn", 8), ("xn", 5)], "Y": [("yp", 10), ("yn", 10)], "Z": [("yn", 10), ("yp", 10)]}
 GROUP = {"T": ["C3P", "C3N", "C1", "CTP", "CTN"], "Y": ["CG", "CYP", "CYN"], "Z": ["CG", "CYP", "CYN"]}
 RIGHT = {"yp": "yn", "yn": "yp"}
-TRUNKS = [("tp", 10), ("tn", 10), ("yp", 10), ("yn", 10), ("xp", 10), ("xn", 10)]
-STUB_Y = {"inp": 112.0, "inn": 126.0, "outp": 140.0, "outn": 154.0}
-STUB = 12.0
+TRUNK = 20.0
+TRUNKS = [("tp", TRUNK), ("tn", TRUNK), ("yp", TRUNK), ("yn", TRUNK), ("xp", TRUNK), ("xn", TRUNK)]
+STUB_Y = {"inp": 115.0, "inn": 133.0, "outp": 151.0, "outn": 169.0}
+STUB = 16.0
 TRUNK_GAP = 5.0
 
 
@@ -420,7 +421,7 @@ def draw_matrix(canvas, kit, y0):
     right = (half_x + 1) * PITCH - UNIT / 2 + 18.4
     alternate = {name: 0 for name in ARRAYS}
     lines_drawn = []
-    vss_strips = []
+    terminals = []
     for r, kind in enumerate(kinds):
         base = bases[r]
         band_top = base + heights[r]
@@ -430,42 +431,51 @@ def draw_matrix(canvas, kit, y0):
         for i, (net, w) in enumerate(lines):
             line_y[net] = (ly, ly + w)
             ly += w + (spacing(w, lines[i + 1][1]) if i + 1 < len(lines) else 0)
+        mim = base + (heights[r] - UNIT) / 2
         for c in range(-half_x - 1, half_x + 2):
             x = c * PITCH - UNIT / 2
-            canvas.place(unit, x, base)
+            canvas.place(unit, x, mim)
             ring = kind == "R" or abs(c) > half_x
             name = "dummy" if ring else placed[(c, r - 1 - half_y)]
-            # plates: top on TM1 over the MIM, bottom brought up beside it
-            canvas.box("tm1", x + 0.02, base + 0.02, x + UNIT - 0.02, band_top)
-            canvas.box("m5", x + UNIT, base - 0.6, x + UNIT + 4.5, base + UNIT + 0.6)
-            canvas.box("tm1", x + UNIT + 2.0, base, x + UNIT + 4.2, band_top)
-            canvas.via_array("tv1", x + UNIT + 2.42, base + 0.5, x + UNIT + 3.78, base + UNIT - 0.5, 0.42, 0.42)
             if name == "dummy":
                 top_net = bottom_net = "vss"
-                canvas.box("tm1", x + 1.0, band_top - 2.0, x + UNIT + 3.0, band_top)
             else:
                 plus, minus, _, alternating = ARRAYS[name]
                 top_net, bottom_net = plus, minus
                 if alternating and alternate[name] % 2:
                     top_net, bottom_net = minus, plus
                 alternate[name] += 1
-            if bottom_net == "vss":
-                canvas.via_array("v4", x + UNIT + 0.6, base + 0.5, x + UNIT + 1.8, base + UNIT - 0.5, 0.19, 0.29)
+
+            # Plates: the top plate's TM1 and the bottom plate's strip beside it reach only as far as
+            # their own line, so the other lines cross as little of them as possible. The MIM sits in
+            # the middle of its band, so a plus line and its minus twin cross it alike.
+            canvas.box("m5", x + UNIT, mim - 0.6, x + UNIT + 4.5, mim + UNIT + 0.6)
             if top_net in line_y:
                 ya, yb = line_y[top_net]
+                canvas.box("tm1", x + 0.02, min(ya, mim + 0.02), x + UNIT - 0.02, max(yb, mim + UNIT - 0.02))
                 canvas.via_array("tv2", x + 1.0, ya + 0.6, x + UNIT - 1.0, yb - 0.6, 0.9, 1.06)
             if bottom_net in line_y:
                 ya, yb = line_y[bottom_net]
+                canvas.box("tm1", x + UNIT + 2.0, min(ya, mim), x + UNIT + 4.2, max(yb, mim + UNIT))
+                canvas.via_array("tv1", x + UNIT + 2.42, mim + 0.5, x + UNIT + 3.78, mim + UNIT - 0.5, 0.42, 0.42)
                 canvas.via_array("tv2", x + UNIT + 2.5, ya + 0.6, x + UNIT + 3.7, yb - 0.6, 0.9, 1.06)
+            if name == "dummy":
+                canvas.box("tm1", x + UNIT + 2.0, mim, x + UNIT + 4.2, mim + UNIT)
+                canvas.box("tm1", x + 1.0, mim + 5.0, x + UNIT + 3.0, mim + 8.0)
+                canvas.via_array("tv1", x + UNIT + 2.42, mim + 0.5, x + UNIT + 3.78, mim + UNIT - 0.5, 0.42, 0.42)
+            if bottom_net == "vss":
+                canvas.via_array("v4", x + UNIT + 0.6, mim + 0.5, x + UNIT + 1.8, mim + UNIT - 0.5, 0.19, 0.29)
+            for net, at in ((top_net, x + UNIT / 2), (bottom_net, x + UNIT + 3.1)):
+                if name != "dummy" and net in line_y:
+                    terminals.append((name, net, at, sum(line_y[net]) / 2, line_y[net][1] - line_y[net][0]))
         for net, (ya, yb) in line_y.items():
             lines_drawn.append((net, ya, yb))
     # vss under the matrix on Metal4, beneath the side of every column
     for c in range(-half_x - 1, half_x + 2):
         x = c * PITCH - UNIT / 2 + UNIT
         canvas.box("m4", x + 0.4, y0 - 9.0, x + 2.0, top)
-        vss_strips.append(x + 1.2)
     canvas.box("m4", left - 200, y0 - 9.0, right + 200, y0 - 6.0)
-    return placed, lines_drawn, (left, y0, right, top)
+    return placed, lines_drawn, terminals, (left, y0, right, top)
 
 
 def spacing(a, b):
@@ -473,7 +483,7 @@ def spacing(a, b):
 
 
 def draw_top(canvas, kit, layout):
-    placed, lines, (left, bottom, right, top) = draw_matrix(canvas, kit, 0.0)
+    placed, lines, terminals, (left, bottom, right, top) = draw_matrix(canvas, kit, 0.0)
     cell, columns, height = draw_cell(layout, kit)
     edge = max(-left, right)
 
@@ -491,7 +501,7 @@ def draw_top(canvas, kit, layout):
 
     outer = x - TRUNK_GAP
     cell_x = -(outer + 5.0 + cell.dbbox().right)
-    cell_y = snap((top - height) / 2)
+    cell_y = snap((bottom + top) / 2 - sum(STUB_Y.values()) / len(STUB_Y))
     canvas.place(cell, cell_x, cell_y)
     canvas.place(cell, -cell_x, cell_y, mirror=True)
 
@@ -515,13 +525,14 @@ def draw_top(canvas, kit, layout):
             canvas.via_array("v3", col - 0.13, y - half, col + 0.13, y + half, 0.19, 0.29)
             canvas.via_array("v4", a + 0.3, y - half + 0.3, b - 0.3, y + half - 0.3, 0.19, 1.0)
             canvas.via_array("tv1", tx0 + 0.6, y - half + 0.6, tx1 - 0.6, y + half - 0.6, 0.42, 0.42)
-            stubs.append((sign, net, abs(col - (tx0 + tx1) / 2), y))
+            stubs.append((net, abs(col - (tx0 + tx1) / 2), (tx0 + tx1) / 2, y))
     for net in slots:
         for sign in (1, -1):
             x0, x1 = trunk(net, sign)
             canvas.box("tm1", x0, low, x1, top)
     for net, ya, yb in lines:
-        canvas.box("tm2", -outer, ya, outer, yb)
+        reach = max(abs(x) for x in trunk(net, 1) + trunk(net, -1))
+        canvas.box("tm2", -reach, ya, reach, yb)
         for sign in (1, -1):
             x0, x1 = trunk(net, sign)
             canvas.via_array("tv2", x0 + 0.6, ya + 0.6, x1 - 0.6, yb - 0.6, 0.9, 1.06)
@@ -547,7 +558,30 @@ def draw_top(canvas, kit, layout):
     for net in ("tp", "tn", "xp", "xn"):
         x0, x1 = trunk(net, 1)
         canvas.label("tm1", net, (x0 + x1) / 2, low + 2.0)
-    return placed, lines, trunk, stubs, (left, bottom, right, top), outer
+        if net.startswith("x"):
+            stubs.append((net, 0.0, (x0 + x1) / 2, low + 2.0))
+    return placed, terminals, stubs
+
+
+def report(placed, terminals, stubs, top):
+    """Print each array's centroid and its worst feed resistance, per plate net."""
+    print(f"core {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+    for name, (plus, minus, units, _) in ARRAYS.items():
+        spots = [p for p, n in placed.items() if n == name]
+        cx = sum(p[0] for p in spots) / len(spots) * PITCH
+        cy = sum(p[1] for p in spots) / len(spots)
+        worst = {}
+        for array, net, x, y, width in terminals:
+            if array != name:
+                continue
+            paths = []
+            for stub_net, length, trunk_x, stub_y in stubs:
+                if stub_net == net:
+                    paths.append(length / STUB * SHEET["m4"] / 2 + abs(y - stub_y) / TRUNK * SHEET["tm1"]
+                                 + abs(x - trunk_x) / width * SHEET["tm2"])
+            worst[net] = max(worst.get(net, 0.0), min(paths))
+        feeds = ", ".join(f"{net} {ohm:.3f} ohm" for net, ohm in worst.items())
+        print(f"{name:4s} {len(spots):2d} units, centroid offset ({cx:.2f}, {cy:.2f}) pitches, farthest unit {feeds}")
 
 
 def write_schematic():
@@ -573,9 +607,8 @@ def main():
     top = layout.create_cell("gyrator")
     canvas = Canvas(layout, top)
 
-    draw_top(canvas, kit, layout)
+    report(*draw_top(canvas, kit, layout), top)
     write_schematic()
-    print(top.dbbox())
     Path(args.gds).parent.mkdir(parents=True, exist_ok=True)
     layout.write(args.gds)
 
