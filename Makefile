@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl calibration test pytest signoff pending
+.PHONY: all rtl calibration test pytest signoff pending layout
 
 all: calibration
 
@@ -12,6 +12,9 @@ build/rtl/search.vvp: rtl/search_cosim.sv rtl/search.sv
 	iverilog -g2012 -o $@ $^
 
 rtl: build/rtl/search.vvp
+
+layout:
+	$${PYTHON_EXE:-python3} layout/gyrator.py
 
 calibration: rtl
 	$(SIGNOFF) sim signoff/caunif.toml calibration --corner tt

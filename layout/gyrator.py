@@ -607,10 +607,26 @@ def main():
     top = layout.create_cell("gyrator")
     canvas = Canvas(layout, top)
 
-    report(*draw_top(canvas, kit, layout), top)
-    write_schematic()
+    drawn = draw_top(canvas, kit, layout)
     Path(args.gds).parent.mkdir(parents=True, exist_ok=True)
     layout.write(args.gds)
+    write_schematic()
+    if args.png:
+        picture(args.gds, args.png)
+    report(*drawn, top)
+
+
+def picture(gds, png):
+    view = pya.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(str(KLAYOUT.parent / "tech/sg13g2.lyp"))
+    for layer in view.each_layer():
+        if layer.source_layer == 63 or layer.source_datatype == 25:
+            layer.visible = False
+    view.set_config("background-color", "#ffffff")
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 960, 520)
 
 
 if __name__ == "__main__":
