@@ -92,7 +92,7 @@ CELL_CAPS = [
 ]
 
 PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "itail", "ineg", "icm"]
-CHANNEL = ["itail", "vdd", "outp", "inp", "vss", "inn", "outn", "icm", "ineg", "s1", "s2", "d1", "d2", "vcasc",
+CHANNEL = ["vdd", "itail", "outp", "inp", "vss", "inn", "outn", "icm", "ineg", "s1", "s2", "d1", "d2", "vcasc",
            "pref", "ctail", "sneg", "lad", "rbot", "vref", "pa", "pc", "vcm"]
 PAIRS = [("outp", "outn"), ("inp", "inn"), ("d1", "d2"), ("s1", "s2"), ("pa", "pc")]
 
@@ -113,7 +113,7 @@ ROWS = "TZTTYTYTTZT"
 LINES = {"T": [("xp", 5), ("tp", 8), ("tn", 8), ("xn", 5)], "Y": [("yp", 10), ("yn", 10)], "Z": [("yn", 10), ("yp", 10)]}
 GROUP = {"T": ["C3P", "C3N", "C1", "CTP", "CTN"], "Y": ["CG", "CYP", "CYN"], "Z": ["CG", "CYP", "CYN"]}
 RIGHT = {"yp": "yn", "yn": "yp"}
-TRUNK = 20.0
+TRUNK = 10.0
 TRUNKS = [("tp", TRUNK), ("tn", TRUNK), ("yp", TRUNK), ("yn", TRUNK), ("xp", TRUNK), ("xn", TRUNK)]
 STUB_Y = {"inp": 115.0, "inn": 133.0, "outp": 151.0, "outn": 169.0}
 STUB = 16.0
@@ -422,6 +422,7 @@ def draw_matrix(canvas, kit, y0):
     alternate = {name: 0 for name in ARRAYS}
     lines_drawn = []
     terminals = []
+    grounded = []
     for r, kind in enumerate(kinds):
         base = bases[r]
         band_top = base + heights[r]
@@ -465,15 +466,21 @@ def draw_matrix(canvas, kit, y0):
                 canvas.via_array("tv1", x + UNIT + 2.42, mim + 0.5, x + UNIT + 3.78, mim + UNIT - 0.5, 0.42, 0.42)
             if bottom_net == "vss":
                 canvas.via_array("v4", x + UNIT + 0.6, mim + 0.5, x + UNIT + 1.8, mim + UNIT - 0.5, 0.19, 0.29)
+                grounded.append((x, mim + UNIT))
             for net, at in ((top_net, x + UNIT / 2), (bottom_net, x + UNIT + 3.1)):
                 if name != "dummy" and net in line_y:
                     terminals.append((name, net, at, sum(line_y[net]) / 2, line_y[net][1] - line_y[net][0]))
         for net, (ya, yb) in line_y.items():
             lines_drawn.append((net, ya, yb))
-    # vss under the matrix on Metal4, beneath the side of every column
-    for c in range(-half_x - 1, half_x + 2):
+    # vss on Metal4: a strip in every gap between bands, joined under the two ring columns
+    gaps = [y0 - 7.5] + [(bases[r] + heights[r] + bases[r + 1]) / 2 for r in range(len(kinds) - 1)]
+    for gap in gaps[1:]:
+        canvas.box("m4", left, gap - 1.0, right, gap + 1.0)
+    for c in (-half_x - 1, half_x + 1):
         x = c * PITCH - UNIT / 2 + UNIT
-        canvas.box("m4", x + 0.4, y0 - 9.0, x + 2.0, top)
+        canvas.box("m4", x + 0.4, y0 - 9.0, x + 2.0, gaps[-1] + 1.0)
+    for x, gap in grounded:
+        canvas.box("m4", x + UNIT + 0.4, max(g for g in gaps if g < gap) - 1.0, x + UNIT + 2.0, gap)
     canvas.box("m4", left - 200, y0 - 9.0, right + 200, y0 - 6.0)
     return placed, lines_drawn, terminals, (left, y0, right, top)
 
