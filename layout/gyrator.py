@@ -252,54 +252,59 @@ def cell_nets(ports):
 
 
 def draw_row(canvas, kit, y, kind, pattern, legend, channel):
-    """One row of units with its tie below. Returns the M2 tracks and the row's top."""
+    """One row of units: source and drain tracks below, gate tracks above, and the tie on top.
+    Returns the M2 tracks and the row's top."""
     tie = "vss" if kind == "nmos" else "vdd"
     first = next(iter(legend.values()))
     units = [(tie, tie, tie, first[4]) if letter == "d" else legend[letter][1:] for letter in pattern]
     fingers = [size[0] / size[2] for *_, size in units]
-    sd = track_order({n for d, _, s, _ in units for n in (d, s)}, min(fingers), channel)
-    gates = track_order({g for _, g, _, _ in units}, 3.0, channel)
-    sd_y = {net: y + 0.2 + i * TRACK for i, net in enumerate(sd) if net}
-    gate_base = y + max(fingers) + 1.6
+    sd = track_order({n for d, _, s, _ in units for n in (d, s)}, 99.0, channel)
+    gates = track_order({g for _, g, _, _ in units}, 99.0, channel)
+    base = y + 0.6 + len(sd) * TRACK
+    sd_y = {net: base - 0.6 - i * TRACK for i, net in enumerate(sd) if net}
+    gate_base = base + max(fingers) + 1.6
     gate_y = {net: gate_base + i * TRACK for i, net in enumerate(gates) if net}
-    top = gate_base + len(gates) * TRACK + 0.1
+    top = gate_base + len(gates) * TRACK
 
     x = 0.0
     for drain, gate, source, (w, l, ng) in units:
         device, finger, strips, polys, width = kit.mos(kind, w, l, ng)
-        canvas.place(device, x, y)
+        canvas.place(device, x, base)
         for k, (x0, _, x1, _) in enumerate(strips):
-            cx, cy = x + (x0 + x1) / 2, sd_y[drain if k % 2 else source]
-            canvas.box("m1", cx - 0.13, cy - 0.145, cx + 0.13, cy + 0.145)
-            canvas.via("v1", cx, cy)
+            ty = sd_y[drain if k % 2 else source]
+            cx = x + (x0 + x1) / 2
+            canvas.box("m1", x + x0, ty, x + x1, base + 0.1)
+            canvas.box("m1", cx - 0.13, ty - 0.145, cx + 0.13, ty + 0.145)
+            canvas.via("v1", cx, ty)
 
         # gate contacts on a poly bar above the fingers, clear of the pSD edge
         left, right = x + polys[0][0], x + polys[-1][2]
         middle = (left + right) / 2
         bar0, bar1 = min(left, middle - 0.2), max(right, middle + 0.2)
         for p in polys:
-            canvas.box("poly", x + p[0], y + finger + 0.1, x + p[2], y + finger + 0.86)
-        canvas.box("poly", bar0, y + finger + 0.5, bar1, y + finger + 0.86)
+            canvas.box("poly", x + p[0], base + finger + 0.1, x + p[2], base + finger + 0.86)
+        canvas.box("poly", bar0, base + finger + 0.5, bar1, base + finger + 0.86)
         count = max(1, int((bar1 - bar0 - 0.3) / 0.4) + 1)
         for c in range(count):
             cx = middle + (c - (count - 1) / 2) * 0.4
-            canvas.box("cont", cx - 0.08, y + finger + 0.6, cx + 0.08, y + finger + 0.76)
-        canvas.box("m1", bar0, y + finger + 0.55, bar1, top)
+            canvas.box("cont", cx - 0.08, base + finger + 0.6, cx + 0.08, base + finger + 0.76)
+        canvas.box("m1", bar0, base + finger + 0.55, bar1, top)
         canvas.via("v1", middle, gate_y[gate])
         x += width + GAP
     width = x - GAP
 
     # substrate or well tie
-    canvas.box("activ", -0.5, y - 2.0, width + 0.5, y - 1.0)
+    tie_y = top + 1.1
+    canvas.box("activ", -0.5, tie_y - 0.5, width + 0.5, tie_y + 0.5)
     if kind == "nmos":
-        canvas.box("psd", -0.53, y - 2.03, width + 0.53, y - 0.97)
-    canvas.box("m1", -0.5, y - 1.9, width + 0.5, y - 1.1)
+        canvas.box("psd", -0.53, tie_y - 0.53, width + 0.53, tie_y + 0.53)
+    canvas.box("m1", -0.5, tie_y - 0.4, width + 0.5, tie_y + 0.4)
     for c in range(int((width + 0.6) / 0.5)):
-        canvas.box("cont", c * 0.5 - 0.38, y - 1.58, c * 0.5 - 0.22, y - 1.42)
+        canvas.box("cont", c * 0.5 - 0.38, tie_y - 0.08, c * 0.5 - 0.22, tie_y + 0.08)
     for c in range(int((width + 0.6) / 2.0)):
-        canvas.via("v1", c * 2.0 - 0.3, y - 1.5)
-    tracks = [(tie, y - 1.5, -0.5)] + [(n, ty, 0.0) for n, ty in (*sd_y.items(), *gate_y.items())]
-    return tracks, top, width
+        canvas.via("v1", c * 2.0 - 0.3, tie_y)
+    tracks = [(tie, tie_y, -0.5)] + [(n, ty, 0.0) for n, ty in (*sd_y.items(), *gate_y.items())]
+    return tracks, tie_y + 0.6, width
 
 
 def draw_cell(layout, kit, ports):
@@ -310,14 +315,14 @@ def draw_cell(layout, kit, ports):
     tracks, wells = [], []
 
     # transistor rows
-    y = 2.5
+    y = 0.5
     for index, (kind, pattern, legend) in enumerate(CELL_ROWS):
         row, top, width = draw_row(canvas, kit, y, kind, pattern, legend, channel)
         tracks += row
         if kind == "pmos":
-            wells.append((y - 2.5, top + 0.5, width))
+            wells.append((y - 0.5, top + 0.3, width))
         following = CELL_ROWS[index + 1][0] if index + 1 < len(CELL_ROWS) else kind
-        y = top + (3.0 if kind == "nmos" else 2.6) + (2.0 if following != kind else 0.0)
+        y = top + 0.4 + (2.0 if following != kind else 0.0)
     if wells:
         canvas.box("nwell", -1.0, min(w[0] for w in wells), max(w[2] for w in wells) + 1.0, max(w[1] for w in wells))
 
