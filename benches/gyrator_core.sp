@@ -5,12 +5,12 @@ Vdd vdd 0 {vdd}
 XDUT vdd 0 xp xn tp tn itail1 itail2 ineg1 ineg2 icm1 icm2 gyrator
 
 * DAC and bias currents at code 64, typical, taken from the top level's operating point
-Itail1 vdd itail1 106u
-Itail2 vdd itail2 106u
-Ineg1 vdd ineg1 10.6u
-Ineg2 vdd ineg2 10.6u
-Icm1 vdd icm1 9.95u
-Icm2 vdd icm2 9.95u
+Itail1 vdd itail1 26.6u
+Itail2 vdd itail2 26.6u
+Ineg1 vdd ineg1 2.74u
+Ineg2 vdd ineg2 2.74u
+Icm1 vdd icm1 9.94u
+Icm2 vdd icm2 9.94u
 
 * node X held where gm_input's CMFB puts it; its loss is left out
 Vxp xp 0 0.75

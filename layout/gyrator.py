@@ -26,75 +26,92 @@ SHEET = {"m4": 0.088, "m5": 0.088, "tm1": 0.018, "tm2": 0.011}
 # source, and the unit it is split into (w, l, ng). A "d" is a dummy of the row's first unit, tied
 # off. Matched devices are split into equal units in common-centroid order.
 CELL_ROWS = [
-    ("nmos", "dKBCCBBTCCBCBRd", {
-        "B": ("MT1", "s1", "itail", "vss", (20, 0.5, 4)),
-        "C": ("MT2", "s2", "itail", "vss", (20, 0.5, 4)),
-        "T": ("MT0", "itail", "itail", "vss", (20, 0.5, 4)),
-        "R": ("MT3", "pref", "itail", "vss", (10, 0.5, 2)),
-        "K": ("MA0", "ctail", "itail", "vss", (4, 0.5, 1)),
+    ("nmos", "d" + "B" * 11 + "XTYb" + "B" * 11 + "d", {
+        "B": ("XMT1", "stail", "itail", "vss", (16, 0.5, 4)),
+        "b": ("XMT1", "stail", "itail", "vss", (4, 0.5, 1)),
+        "T": ("XMT0", "itail", "itail", "vss", (8, 0.5, 2)),
+        "X": ("XMT2", "saux", "itail", "vss", (12, 0.5, 3)),
+        "Y": ("XMT3", "sloss", "itail", "vss", (4, 0.5, 1)),
     }),
     ("nmos", "dABBAABBAd", {
-        "A": ("M1", "d1", "inp", "s1", (20, 0.13, 4)),
-        "B": ("M2", "d2", "inn", "s2", (20, 0.13, 4)),
+        "A": ("XM1", "d1", "inp", "stail", (16, 0.5, 2)),
+        "B": ("XM2", "d2", "inn", "stail", (16, 0.5, 2)),
+    }),
+    ("nmos", "dABBAABd", {
+        "A": ("XMX1", "d2", "inp", "saux", (20, 0.3, 3)),
+        "B": ("XMX2", "d1", "inn", "saux", (20, 0.3, 3)),
     }),
     ("nmos", "dABBAABBAd", {
-        "A": ("M3", "outn", "vcasc", "d1", (20, 0.13, 4)),
-        "B": ("M4", "outp", "vcasc", "d2", (20, 0.13, 4)),
-    }),
-    ("nmos", "dABBAd", {
-        "A": ("MN0", "ineg", "ineg", "vss", (5, 2, 1)),
-        "B": ("MN1", "sneg", "ineg", "vss", (5, 2, 1)),
+        "A": ("XM3", "outn", "vcasc", "d1", (14, 0.3, 2)),
+        "B": ("XM4", "outp", "vcasc", "d2", (14, 0.3, 2)),
     }),
     ("nmos", "dABd", {
-        "A": ("MN2", "outn", "outp", "sneg", (2, 2, 1)),
-        "B": ("MN3", "outp", "outn", "sneg", (2, 2, 1)),
-    }),
-    ("nmos", "dABCd", {
-        "A": ("MI0", "icm", "icm", "vss", (2, 1, 1)),
-        "B": ("MI1", "lad", "icm", "vss", (2, 1, 1)),
-        "C": ("MR0", "rbot", "rbot", "vss", (2, 0.13, 1)),
+        "A": ("XML1", "outp", "outp", "sloss", (1, 0.5, 1)),
+        "B": ("XML2", "outn", "outn", "sloss", (1, 0.5, 1)),
     }),
     ("nmos", "dABd", {
-        "A": ("MA1", "pa", "vcm", "ctail", (2, 0.5, 1)),
-        "B": ("MA2", "pc", "vref", "ctail", (2, 0.5, 1)),
+        "A": ("XMN2", "outn", "outp", "sneg", (1, 2, 1)),
+        "B": ("XMN3", "outp", "outn", "sneg", (1, 2, 1)),
+    }),
+    ("nmos", "dABd", {
+        "A": ("XMN0", "ineg", "ineg", "vss", (1, 4, 1)),
+        "B": ("XMN1", "sneg", "ineg", "vss", (2, 4, 1)),
+    }),
+    ("nmos", "dABCDEFd", {
+        "A": ("XMI0", "icm", "icm", "vss", (1, 1, 1)),
+        "B": ("XMI1", "lad", "icm", "vss", (1, 1, 1)),
+        "C": ("XMI4", "vcp", "icm", "vss", (1, 1, 1)),
+        "D": ("XMR0", "rbot", "rbot", "vss", (0.5, 0.5, 1)),
+        "E": ("XMT4", "pref", "itail", "vss", (2.5, 0.5, 1)),
+        "F": ("XMA0", "ctail", "itail", "vss", (2, 0.5, 1)),
+    }),
+    ("nmos", "dABd", {
+        "A": ("XMA1", "pa", "vcm", "ctail", (2, 0.5, 1)),
+        "B": ("XMA2", "pc", "vref", "ctail", (2, 0.5, 1)),
     }),
     ("pmos", "dBCCBBTCCBCBd", {
-        "B": ("MP1", "outn", "pref", "vdd", (40, 1, 8)),
-        "C": ("MP2", "outp", "pref", "vdd", (40, 1, 8)),
-        "T": ("MP0", "pref", "pref", "vdd", (40, 1, 8)),
+        "B": ("XMP1", "un", "pref", "vdd", (50, 0.5, 10)),
+        "C": ("XMP2", "up", "pref", "vdd", (50, 0.5, 10)),
+        "T": ("XMP0", "pref", "pref", "vdd", (5, 0.5, 1)),
     }),
-    ("pmos", "dABBAABBAd", {
-        "A": ("MA5", "outn", "pc", "vdd", (20, 0.5, 4)),
-        "B": ("MA6", "outp", "pc", "vdd", (20, 0.5, 4)),
+    ("pmos", "d" + "ABBAABBAABBAABBAAB" + "d", {
+        "A": ("XMC1", "outn", "vcp", "un", (40, 0.5, 8)),
+        "B": ("XMC2", "outp", "vcp", "up", (40, 0.5, 8)),
     }),
-    ("pmos", "dEFGHd", {
-        "E": ("MA3", "pa", "pa", "vdd", (4, 0.5, 1)),
-        "F": ("MA4", "pc", "pc", "vdd", (4, 0.5, 1)),
-        "G": ("MI2", "lad", "lad", "vdd", (4, 1, 1)),
-        "H": ("MI3", "vcasc", "lad", "vdd", (4, 1, 1)),
+    ("pmos", "dABBAABBAABd", {
+        "A": ("XMA5", "un", "pc", "vdd", (50, 0.5, 10)),
+        "B": ("XMA6", "up", "pc", "vdd", (50, 0.5, 10)),
+    }),
+    ("pmos", "dABCDEd", {
+        "A": ("XMA3", "pa", "pa", "vdd", (5, 0.5, 1)),
+        "B": ("XMA4", "pc", "pc", "vdd", (5, 0.5, 1)),
+        "C": ("XMI2", "lad", "lad", "vdd", (20, 1, 2)),
+        "D": ("XMI3", "vcasc", "lad", "vdd", (20, 1, 2)),
+        "E": ("XMCR", "vcp", "vcp", "acp", (3, 0.5, 1)),
     }),
 ]
 
 # device, model, bottom net, top net, w, l
 CELL_RESISTORS = [
-    ("XRD", "rppd", "s1", "s2", 8, 1.8),
-    ("XR1", "rppd", "rbot", "vref", 0.5, 68),
-    ("XR2", "rppd", "vref", "vcasc", 0.5, 38),
-    ("XRC1", "rhigh", "outp", "vcm", 0.5, 73),
-    ("XRC2", "rhigh", "outn", "vcm", 0.5, 73),
+    ("XRS", "rppd", "vdd", "acp", 0.5, 88),
+    ("XR1", "rppd", "rbot", "vref", 0.5, 92),
+    ("XR2", "rppd", "vcasc", "vref", 0.5, 77),
+    ("XRC1", "rhigh", "outp", "vcm", 0.5, 200),
+    ("XRC2", "rhigh", "outn", "vcm", 0.5, 200),
 ]
 
 # device, top plate, bottom plate, side
 CELL_CAPS = [
     ("XCB1", "vcasc", "vss", 36),
     ("XCB2", "vref", "vss", 25.8),
+    ("XCB3", "vcp", "vdd", 25.8),
     ("XCF1", "outp", "vcm", 8.2),
     ("XCF2", "outn", "vcm", 8.2),
 ]
 
 # Channel columns, left to right. Each half of a pair sits as far from the supplies as its twin.
 COLUMN_ORDER = ["vdd", "itail", "outp", "inp", "vss", "inn", "outn", "icm", "ineg"]
-PAIRS = [("outp", "outn"), ("inp", "inn"), ("d1", "d2"), ("s1", "s2"), ("pa", "pc")]
+PAIRS = [("outp", "outn"), ("inp", "inn"), ("up", "un"), ("d1", "d2"), ("pa", "pc")]
 
 TRACK = 0.42        # M2 track pitch in a row
 COLUMN = 0.6        # M3 column pitch in the channel
@@ -115,7 +132,7 @@ TRUNK = 10.0
 TRUNK_ORDER = ["tp", "tn", "yp", "yn", "xp", "xn"]     # outermost first
 TRUNK_GAP = 5.0
 STUB = 16.0
-STUB_Y = {"inp": 115.0, "inn": 133.0, "outp": 151.0, "outn": 169.0}
+STUB_PORTS = ["inp", "inn", "outp", "outn"]
 
 
 # netlists
@@ -156,10 +173,14 @@ class Canvas:
         self.index = {name: layout.layer(*number) for name, number in LAYERS.items()}
 
     def box(self, layer, x0, y0, x1, y1):
-        self.cell.shapes(self.index[layer]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+        """A rectangle on the 5 nm grid, its size kept."""
+        left, bottom = snap(min(x0, x1)), snap(min(y0, y1))
+        box = pya.DBox(left, bottom, left + snap(abs(x1 - x0)), bottom + snap(abs(y1 - y0)))
+        self.cell.shapes(self.index[layer]).insert(box)
 
     def place(self, child, x, y, mirror=False):
-        self.cell.insert(pya.DCellInstArray(child.cell_index(), pya.DCplxTrans(1, 180 if mirror else 0, mirror, x, y)))
+        trans = pya.DCplxTrans(1, 180 if mirror else 0, mirror, snap(x), snap(y))
+        self.cell.insert(pya.DCellInstArray(child.cell_index(), trans))
 
     def label(self, layer, text, x, y):
         index = self.layout.layer(LAYERS[layer][0], LABEL)
@@ -210,7 +231,7 @@ class Kit:
     def mos(self, kind, w, l, ng):
         cell = self.device(kind, w=f"{w}u", l=f"{l}u", ng=ng)
         finger = w / ng
-        strips = [b for b in self.shapes(cell, "m1") if abs(b[3] - b[1] - finger) < 1e-6]
+        strips = [b for b in self.shapes(cell, "m1") if abs(b[3] - b[1] - finger) < 0.01]
         active = max(self.shapes(cell, "activ"), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
         return cell, finger, strips, self.shapes(cell, "poly"), active[2] - active[0]
 
@@ -345,28 +366,33 @@ def draw_cell(layout, kit, ports):
     tracks += [(n, ty, 0.0) for n, ty in (*low_y.items(), *high_y.items())]
     height = max(high_y.values()) + 1.0
 
+    # the capacitors stack over the channel from the bottom, and the stubs to the trunks leave above them
+    cap_y, y = [], 6.0
+    for _, _, _, side in CELL_CAPS:
+        cap_y.append(y)
+        y += side + 6.0
+    stub_y = {port: y + STUB / 2 + i * (STUB + 2.0) for i, port in enumerate(STUB_PORTS)}
+    height = max(height, max(stub_y.values()) + STUB / 2 + 1.0)
+
     # channel: a column for each net, only as long as what it joins
     start = snap(cell.dbbox().right + 1.5)
     columns = {net: start + i * COLUMN for i, net in enumerate(channel)}
     reach = {net: [ty for n, ty, _ in tracks if n == net] for net in channel}
     for net in ports:
-        reach[net] += [STUB_Y.get(net, height - 1.0), height - 0.5]
+        reach[net] += [stub_y.get(net, height - 1.0), height - 0.5]
     for net in ("vdd", "vss"):
         reach[net].append(0.0)
-    y = 6.0
-    for _, top, bottom, side in CELL_CAPS:
+    for (_, top, bottom, side), y in zip(CELL_CAPS, cap_y):
         reach[bottom].append(y + side / 2)
         reach[top].append(y - 2.5)
-        y += side + 6.0
     for net, cx in columns.items():
         canvas.box("m3", cx - 0.13, min(reach[net]) - 0.5, cx + 0.13, max(reach[net]) + 0.5)
     for net, ty, x0 in tracks:
         canvas.box("m2", x0, ty - 0.1, columns[net] + 0.15, ty + 0.1)
         canvas.via("v2", columns[net], ty)
 
-    # capacitors stacked over the channel; the top plate leaves on TopMetal1 below its MIM
-    y = 6.0
-    for _, top, bottom, side in CELL_CAPS:
+    # capacitors; the top plate leaves on TopMetal1 below its MIM
+    for (_, top, bottom, side), y in zip(CELL_CAPS, cap_y):
         x0 = snap(columns[channel[-1]] + 2.0 - side)
         canvas.place(kit.device("cmim", w=f"{side}u", l=f"{side}u"), x0, y)
         canvas.stack(columns[bottom], y + side / 2)
@@ -376,9 +402,7 @@ def draw_cell(layout, kit, ports):
         canvas.box("m5", tab - 0.5, y - 3.1, tab + 0.5, y - 1.9)
         canvas.via("tv1", tab, y - 2.5, 0.42)
         canvas.stack(tab, y - 2.5)
-        y += side + 6.0
-    assert y - 5.0 < min(STUB_Y.values()) - STUB / 2, "the capacitors reach the stubs"
-    return cell, columns, height
+    return cell, columns, height, stub_y
 
 
 # capacitor matrix
@@ -495,7 +519,7 @@ def draw_matrix(canvas, kit, arrays, y0):
 def draw_top(canvas, kit, layout):
     ports, cell_ports, cell_a, cell_b, arrays = gyrator_netlist()
     placed, lines, terminals, (left, bottom, right, top) = draw_matrix(canvas, kit, arrays, 0.0)
-    cell, columns, height = draw_cell(layout, kit, cell_ports)
+    cell, columns, height, stub_y = draw_cell(layout, kit, cell_ports)
 
     # trunks on TopMetal1 beside the matrix
     slots, x = {}, max(-left, right) + TRUNK_GAP
@@ -511,15 +535,15 @@ def draw_top(canvas, kit, layout):
 
     # the cells, mirrored about x = 0, their ports level with the matrix centre
     cell_x = -(outer + 5.0 + cell.dbbox().right)
-    cell_y = snap((bottom + top) / 2 - sum(STUB_Y.values()) / len(STUB_Y))
+    cell_y = snap((bottom + top) / 2 - sum(stub_y.values()) / len(stub_y))
     canvas.place(cell, cell_x, cell_y)
     canvas.place(cell, -cell_x, cell_y, mirror=True)
-    low = min(bottom, cell_y + min(STUB_Y.values()) - STUB / 2)
+    low = min(bottom, cell_y + min(stub_y.values()) - STUB / 2)
 
     # stubs from the cells' ports to the trunks, Metal4 and Metal5 in parallel under the other trunks
     stubs = []
     for side, nets in ((1, cell_a), (-1, cell_b)):
-        for port, y in STUB_Y.items():
+        for port, y in stub_y.items():
             net = nets[port]
             column = side * (cell_x + columns[port])
             x0, x1 = trunk(net, side)
