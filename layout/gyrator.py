@@ -324,7 +324,7 @@ def draw_row(canvas, kit, y, kind, pattern, legend, channel):
         canvas.box("cont", c * 0.5 - 0.38, tie_y - 0.08, c * 0.5 - 0.22, tie_y + 0.08)
     for c in range(int((width + 0.6) / 2.0)):
         canvas.via("v1", c * 2.0 - 0.3, tie_y)
-    tracks = [(tie, tie_y, -0.5)] + [(n, ty, 0.0) for n, ty in (*sd_y.items(), *gate_y.items())]
+    tracks = [(tie, tie_y, -0.5, width)] + [(n, ty, 0.0, width) for n, ty in (*sd_y.items(), *gate_y.items())]
     return tracks, tie_y + 0.6, width
 
 
@@ -363,7 +363,7 @@ def draw_cell(layout, kit, ports):
         canvas.via("v1", middle, low_y[low])
         canvas.via("v1", middle, high_y[high])
         x += w + 2.0
-    tracks += [(n, ty, 0.0) for n, ty in (*low_y.items(), *high_y.items())]
+    tracks += [(n, ty, 0.0, x) for n, ty in (*low_y.items(), *high_y.items())]
     height = max(high_y.values()) + 1.0
 
     # the capacitors stack over the channel from the bottom, and the stubs to the trunks leave above them
@@ -374,10 +374,22 @@ def draw_cell(layout, kit, ports):
     stub_y = {port: y + STUB / 2 + i * (STUB + 2.0) for i, port in enumerate(STUB_PORTS)}
     height = max(height, max(stub_y.values()) + STUB / 2 + 1.0)
 
-    # channel: a column for each net, only as long as what it joins
+    # A net that only joins transistors gets its column over its own rows, so its tracks end with the
+    # rows. The others run to the channel, a column each, only as long as what they join.
+    shared = set(ports) | {n for cap in CELL_CAPS for n in cap[1:3]} | {n for r in CELL_RESISTORS for n in r[2:4]}
+    columns, spans = {}, []
+    for net in [n for n in channel if n not in shared]:
+        ends = [end for n, _, _, end in tracks if n == net]
+        ys = [ty for n, ty, _, _ in tracks if n == net]
+        x = min(ends) - 1.0
+        while any(abs(x - other) < COLUMN and low <= max(ys) and min(ys) <= high for other, low, high in spans):
+            x -= COLUMN
+        columns[net] = snap(x)
+        spans.append((x, min(ys), max(ys)))
     start = snap(cell.dbbox().right + 1.5)
-    columns = {net: start + i * COLUMN for i, net in enumerate(channel)}
-    reach = {net: [ty for n, ty, _ in tracks if n == net] for net in channel}
+    for i, net in enumerate(n for n in channel if n in shared):
+        columns[net] = start + i * COLUMN
+    reach = {net: [ty for n, ty, _, _ in tracks if n == net] for net in channel}
     for net in ports:
         reach[net] += [stub_y.get(net, height - 1.0), height - 0.5]
     for net in ("vdd", "vss"):
@@ -387,13 +399,13 @@ def draw_cell(layout, kit, ports):
         reach[top].append(y - 2.5)
     for net, cx in columns.items():
         canvas.box("m3", cx - 0.13, min(reach[net]) - 0.5, cx + 0.13, max(reach[net]) + 0.5)
-    for net, ty, x0 in tracks:
-        canvas.box("m2", x0, ty - 0.1, columns[net] + 0.15, ty + 0.1)
+    for net, ty, x0, end in tracks:
+        canvas.box("m2", x0, ty - 0.1, max(end, columns[net] + 0.15), ty + 0.1)
         canvas.via("v2", columns[net], ty)
 
     # capacitors; the top plate leaves on TopMetal1 below its MIM
     for (_, top, bottom, side), y in zip(CELL_CAPS, cap_y):
-        x0 = snap(columns[channel[-1]] + 2.0 - side)
+        x0 = snap(max(columns.values()) + 2.0 - side)
         canvas.place(kit.device("cmim", w=f"{side}u", l=f"{side}u"), x0, y)
         canvas.stack(columns[bottom], y + side / 2)
         tab, middle = columns[top], x0 + side / 2
