@@ -272,12 +272,21 @@ def cell_nets(ports):
     return order + [n for n in dict.fromkeys(nets) if n not in order]
 
 
-def draw_row(canvas, kit, y, kind, pattern, legend, channel):
-    """One row of units: source and drain tracks below, gate tracks above, and the tie on top.
-    Returns the M2 tracks and the row's top."""
+def row_units(kind, pattern, legend):
     tie = "vss" if kind == "nmos" else "vdd"
     first = next(iter(legend.values()))
-    units = [(tie, tie, tie, first[4]) if letter == "d" else legend[letter][1:] for letter in pattern]
+    return [(tie, tie, tie, first[4]) if letter == "d" else legend[letter][1:] for letter in pattern]
+
+
+def row_width(kit, kind, pattern, legend):
+    return sum(kit.mos(kind, *size)[4] + GAP for *_, size in row_units(kind, pattern, legend)) - GAP
+
+
+def draw_row(canvas, kit, y, kind, pattern, legend, channel, right):
+    """One row of units ending at x = right: source and drain tracks below, gate tracks above, and
+    the tie on top. Returns the M2 tracks and the row's top."""
+    tie = "vss" if kind == "nmos" else "vdd"
+    units = row_units(kind, pattern, legend)
     fingers = [size[0] / size[2] for *_, size in units]
     sd = track_order({n for d, _, s, _ in units for n in (d, s)}, 99.0, channel)
     gates = track_order({g for _, g, _, _ in units}, 99.0, channel)
@@ -287,7 +296,7 @@ def draw_row(canvas, kit, y, kind, pattern, legend, channel):
     gate_y = {net: gate_base + i * TRACK for i, net in enumerate(gates) if net}
     top = gate_base + len(gates) * TRACK
 
-    x = 0.0
+    start = x = right - row_width(kit, kind, pattern, legend)
     for drain, gate, source, (w, l, ng) in units:
         device, finger, strips, polys, width = kit.mos(kind, w, l, ng)
         canvas.place(device, x, base)
@@ -312,20 +321,19 @@ def draw_row(canvas, kit, y, kind, pattern, legend, channel):
         canvas.box("m1", bar0, base + finger + 0.55, bar1, top)
         canvas.via("v1", middle, gate_y[gate])
         x += width + GAP
-    width = x - GAP
 
     # substrate or well tie
     tie_y = top + 1.1
-    canvas.box("activ", -0.5, tie_y - 0.5, width + 0.5, tie_y + 0.5)
+    canvas.box("activ", start - 0.5, tie_y - 0.5, right + 0.5, tie_y + 0.5)
     if kind == "nmos":
-        canvas.box("psd", -0.53, tie_y - 0.53, width + 0.53, tie_y + 0.53)
-    canvas.box("m1", -0.5, tie_y - 0.4, width + 0.5, tie_y + 0.4)
-    for c in range(int((width + 0.6) / 0.5)):
-        canvas.box("cont", c * 0.5 - 0.38, tie_y - 0.08, c * 0.5 - 0.22, tie_y + 0.08)
-    for c in range(int((width + 0.6) / 2.0)):
-        canvas.via("v1", c * 2.0 - 0.3, tie_y)
-    tracks = [(tie, tie_y, -0.5, width)] + [(n, ty, 0.0, width) for n, ty in (*sd_y.items(), *gate_y.items())]
-    return tracks, tie_y + 0.6, width
+        canvas.box("psd", start - 0.53, tie_y - 0.53, right + 0.53, tie_y + 0.53)
+    canvas.box("m1", start - 0.5, tie_y - 0.4, right + 0.5, tie_y + 0.4)
+    for c in range(int((right - start + 0.6) / 0.5)):
+        canvas.box("cont", start + c * 0.5 - 0.38, tie_y - 0.08, start + c * 0.5 - 0.22, tie_y + 0.08)
+    for c in range(int((right - start + 0.6) / 2.0)):
+        canvas.via("v1", start + c * 2.0 - 0.3, tie_y)
+    tracks = [(tie, tie_y, start - 0.5, right)] + [(n, ty, start, right) for n, ty in (*sd_y.items(), *gate_y.items())]
+    return tracks, tie_y + 0.6, start
 
 
 def draw_cell(layout, kit, ports):
@@ -336,16 +344,18 @@ def draw_cell(layout, kit, ports):
     tracks, wells = [], []
 
     # transistor rows
+    # Rows end on the same edge, next to the channel, so the short rows' tracks stay short.
+    right = max(row_width(kit, *row) for row in CELL_ROWS)
     y = 0.5
     for index, (kind, pattern, legend) in enumerate(CELL_ROWS):
-        row, top, width = draw_row(canvas, kit, y, kind, pattern, legend, channel)
+        row, top, start = draw_row(canvas, kit, y, kind, pattern, legend, channel, right)
         tracks += row
         if kind == "pmos":
-            wells.append((y - 0.5, top + 0.3, width))
+            wells.append((y - 0.5, top + 0.3, start))
         following = CELL_ROWS[index + 1][0] if index + 1 < len(CELL_ROWS) else kind
         y = top + 0.4 + (2.0 if following != kind else 0.0)
     if wells:
-        canvas.box("nwell", -1.0, min(w[0] for w in wells), max(w[2] for w in wells) + 1.0, max(w[1] for w in wells))
+        canvas.box("nwell", min(w[2] for w in wells) - 1.0, min(w[0] for w in wells), right + 1.0, max(w[1] for w in wells))
 
     # resistors, upright, their pads run down or up to the tracks
     y += 1.0
@@ -354,7 +364,8 @@ def draw_cell(layout, kit, ports):
     low_y = {net: y + 0.2 + i * TRACK for i, net in enumerate(low_nets) if net}
     base = y + 1.4 + len(low_nets) * TRACK
     high_y = {net: base + max(r[5] for r in CELL_RESISTORS) + 1.5 + i * TRACK for i, net in enumerate(high_nets) if net}
-    x = 0.0
+    x = right - sum(r[4] + 2.0 for r in CELL_RESISTORS) + 2.0
+    block = x
     for _, model, low, high, w, l in CELL_RESISTORS:
         canvas.place(kit.device(model, w=f"{w}u", l=f"{l}u", b=0), x + 0.2, base)
         middle = x + 0.2 + w / 2
@@ -363,7 +374,7 @@ def draw_cell(layout, kit, ports):
         canvas.via("v1", middle, low_y[low])
         canvas.via("v1", middle, high_y[high])
         x += w + 2.0
-    tracks += [(n, ty, 0.0, x) for n, ty in (*low_y.items(), *high_y.items())]
+    tracks += [(n, ty, block, x) for n, ty in (*low_y.items(), *high_y.items())]
     height = max(high_y.values()) + 1.0
 
     # the capacitors stack over the channel from the bottom, and the stubs to the trunks leave above them
@@ -381,7 +392,7 @@ def draw_cell(layout, kit, ports):
     for net in [n for n in channel if n not in shared]:
         ends = [end for n, _, _, end in tracks if n == net]
         ys = [ty for n, ty, _, _ in tracks if n == net]
-        x = min(ends) - 1.0
+        x = min(ends) - 0.5
         while any(abs(x - other) < COLUMN and low <= max(ys) and min(ys) <= high for other, low, high in spans):
             x -= COLUMN
         columns[net] = snap(x)
@@ -400,7 +411,7 @@ def draw_cell(layout, kit, ports):
     for net, cx in columns.items():
         canvas.box("m3", cx - 0.13, min(reach[net]) - 0.5, cx + 0.13, max(reach[net]) + 0.5)
     for net, ty, x0, end in tracks:
-        canvas.box("m2", x0, ty - 0.1, max(end, columns[net] + 0.15), ty + 0.1)
+        canvas.box("m2", min(x0, columns[net] - 0.15), ty - 0.1, max(end, columns[net] + 0.15), ty + 0.1)
         canvas.via("v2", columns[net], ty)
 
     # capacitors; the top plate leaves on TopMetal1 below its MIM
