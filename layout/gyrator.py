@@ -603,12 +603,13 @@ def draw_top(canvas, kit, layout):
         for port, net in nets.items():
             if net in ports and net not in slots:
                 canvas.label("m3", net, side * (cell_x + columns[port]), cell_y + height - 1.0)
+    # gm_input joins X at the middle of its left-hand trunks, the nearest point to every C3 unit
     for net in slots:
         if net in ports:
             x0, x1 = trunk(net, 1)
-            canvas.label("tm1", net, (x0 + x1) / 2, low + 2.0)
-            if net[0] == "x":
-                stubs.append((net, 0.0, (x0 + x1) / 2, low + 2.0))
+            canvas.label("tm1", net, (x0 + x1) / 2, (bottom + top) / 2)
+            if not any(stub[0] == net for stub in stubs):
+                stubs.append((net, 0.0, (x0 + x1) / 2, (bottom + top) / 2))
     return arrays, placed, terminals, stubs
 
 
