@@ -4,7 +4,7 @@
 Vdd vdd 0 {vdd}
 XDUT vdd 0 xp xn tp tn itail1 itail2 ineg1 ineg2 icm1 icm2 gyrator
 
-* DAC and bias currents at code 64, typical, taken from the top level's operating point
+* DAC and bias currents at code 64, typical, from the top level's operating point
 Itail1 vdd itail1 26.6u
 Itail2 vdd itail2 26.6u
 Ineg1 vdd ineg1 2.74u

@@ -333,7 +333,8 @@ def draw_row(canvas, kit, y, kind, pattern, legend, channel, right):
     for c in range(int((right - start + 0.6) / 2.0)):
         canvas.via("v1", start + c * 2.0 - 0.3, tie_y)
     tracks = [(tie, tie_y, start - 0.5, right)] + [(n, ty, start, right) for n, ty in (*sd_y.items(), *gate_y.items())]
-    return tracks, tie_y + 0.6, start
+    distance = tie_y - 0.5 - base if kind == "nmos" else 0.0     # farthest N+ edge from the tie
+    return tracks, tie_y + 0.6, start, distance
 
 
 def draw_cell(layout, kit, ports):
@@ -341,15 +342,16 @@ def draw_cell(layout, kit, ports):
     cell = layout.create_cell("gm_cell")
     canvas = Canvas(layout, cell)
     channel = cell_nets(ports)
-    tracks, wells = [], []
+    tracks, wells, tie_reach = [], [], 0.0
 
     # transistor rows
     # Rows end on the same edge, next to the channel, so the short rows' tracks stay short.
     right = max(row_width(kit, *row) for row in CELL_ROWS)
     y = 0.5
     for index, (kind, pattern, legend) in enumerate(CELL_ROWS):
-        row, top, start = draw_row(canvas, kit, y, kind, pattern, legend, channel, right)
+        row, top, start, distance = draw_row(canvas, kit, y, kind, pattern, legend, channel, right)
         tracks += row
+        tie_reach = max(tie_reach, distance)
         if kind == "pmos":
             wells.append((y - 0.5, top + 0.3, start))
         following = CELL_ROWS[index + 1][0] if index + 1 < len(CELL_ROWS) else kind
@@ -425,7 +427,7 @@ def draw_cell(layout, kit, ports):
         canvas.box("m5", tab - 0.5, y - 3.1, tab + 0.5, y - 1.9)
         canvas.via("tv1", tab, y - 2.5, 0.42)
         canvas.stack(tab, y - 2.5)
-    return cell, columns, height, stub_y
+    return cell, columns, height, stub_y, tie_reach
 
 
 # capacitor matrix
@@ -542,7 +544,7 @@ def draw_matrix(canvas, kit, arrays, y0):
 def draw_top(canvas, kit, layout):
     ports, cell_ports, cell_a, cell_b, arrays = gyrator_netlist()
     placed, lines, terminals, (left, bottom, right, top) = draw_matrix(canvas, kit, arrays, 0.0)
-    cell, columns, height, stub_y = draw_cell(layout, kit, cell_ports)
+    cell, columns, height, stub_y, tie_reach = draw_cell(layout, kit, cell_ports)
 
     # trunks on TopMetal1 beside the matrix
     slots, x = {}, max(-left, right) + TRUNK_GAP
@@ -610,13 +612,13 @@ def draw_top(canvas, kit, layout):
             canvas.label("tm1", net, (x0 + x1) / 2, (bottom + top) / 2)
             if not any(stub[0] == net for stub in stubs):
                 stubs.append((net, 0.0, (x0 + x1) / 2, (bottom + top) / 2))
-    return arrays, placed, terminals, stubs
+    return arrays, placed, terminals, stubs, tie_reach
 
 
-def report(arrays, placed, terminals, stubs, top):
+def report(arrays, placed, terminals, stubs, tie_reach, top):
     """Each array's centroid, and the resistance from the nearer feed to its farthest unit, per plate."""
     box = top.dbbox()
-    print(f"core {box.width():.1f} x {box.height():.1f} um")
+    print(f"core {box.width():.1f} x {box.height():.1f} um, N+ at most {tie_reach:.1f} um from a substrate tie")
     for name in arrays:
         spots = [p for p, n in placed.items() if n == name]
         cx, cy = (sum(p[i] for p in spots) / len(spots) for i in (0, 1))
