@@ -109,12 +109,14 @@ CELL_CAPS = [
     ("XCF2", "outn", "vcm", 8.2),
 ]
 
-# Channel columns, left to right. Each half of a pair sits as far from the supplies as its twin.
-COLUMN_ORDER = ["vdd", "itail", "outp", "inp", "vss", "inn", "outn", "icm", "ineg"]
+# Channel columns, left to right. Quiet bias and supply columns separate the ports, and each half of
+# a pair has neighbours like its twin's.
+COLUMN_ORDER = ["vdd", "icm", "outp", "itail", "inp", "vss", "inn", "ineg", "outn", "vcasc"]
 PAIRS = [("outp", "outn"), ("inp", "inn"), ("up", "un"), ("d1", "d2"), ("pa", "pc")]
 
 TRACK = 0.42        # M2 track pitch in a row
-COLUMN = 0.6        # M3 column pitch in the channel
+COLUMN = 0.6        # M3 column pitch over the rows
+CHANNEL = 1.2       # and in the channel, wider against coupling between the long port columns
 GAP = 1.2           # between units in a row
 
 # Capacitor matrix. "T" rows carry the xp, tp, tn and xn lines, "Y" and "Z" rows yp and yn in either
@@ -401,7 +403,7 @@ def draw_cell(layout, kit, ports):
         spans.append((x, min(ys), max(ys)))
     start = snap(cell.dbbox().right + 1.5)
     for i, net in enumerate(n for n in channel if n in shared):
-        columns[net] = start + i * COLUMN
+        columns[net] = start + i * CHANNEL
     reach = {net: [ty for n, ty, _, _ in tracks if n == net] for net in channel}
     for net in ports:
         reach[net] += [stub_y.get(net, height - 1.0), height - 0.5]
