@@ -19,8 +19,10 @@ LAYERS = {
 }
 LABEL = 25
 
-# Typical sheet resistance in ohm per square, from the kit's libs.tech/parasitics/itf/sg13g2_typ.itf
-SHEET = {"m4": 0.088, "m5": 0.088, "tm1": 0.018, "tm2": 0.011}
+# Typical sheet resistance in ohm per square, read from the kit's interconnect file
+ITF = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf"
+SHEET = {name: float(re.search(rf"CONDUCTOR\s+{layer}\s*{{[^}}]*RPSQ=([0-9.]+)", ITF.read_text())[1])
+         for name, layer in (("m4", "Metal4"), ("m5", "Metal5"), ("tm1", "TopMetal1"), ("tm2", "TopMetal2"))}
 
 # gm_cell rows, bottom to top: kind, unit order, and for each letter the device, its drain, gate and
 # source, and the unit it is split into (w, l, ng). A "d" is a dummy of the row's first unit, tied
@@ -621,6 +623,7 @@ def report(arrays, placed, terminals, stubs, tie_reach, top):
     """Each array's centroid, and the resistance from the nearer feed to its farthest unit, per plate."""
     box = top.dbbox()
     print(f"core {box.width():.1f} x {box.height():.1f} um, N+ at most {tie_reach:.1f} um from a substrate tie")
+    print(f"sheet resistance from {ITF.name}: " + ", ".join(f"{name} {ohm} ohm/sq" for name, ohm in SHEET.items()))
     for name in arrays:
         spots = [p for p, n in placed.items() if n == name]
         cx, cy = (sum(p[i] for p in spots) / len(spots) for i in (0, 1))
