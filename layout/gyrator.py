@@ -242,25 +242,19 @@ class Kit:
 
 # gm_cell
 
-def track_order(nets, room, order):
-    """Tracks of a row: each pair straddles the supply so both halves see the same neighbours, with
-    empty tracks between the pairs and before the other nets where there is room."""
+def track_order(nets, order):
+    """Tracks of a row: each pair straddles the supply so both halves see the same neighbours, with an
+    empty track between pairs and before the other nets."""
     pairs = [pair for pair in PAIRS if set(pair) <= nets]
     supply = [net for net in ("vss", "vdd") if net in nets]
     others = sorted(nets - {n for pair in pairs for n in pair} - set(supply), key=order.index)
-    fits = int((room - 0.345) / TRACK) + 1
-    spread = 4 * len(pairs) - 2 + len(supply) + len(others) + bool(others) <= fits
     tracks = []
     for index, (plus, _) in enumerate(pairs):
-        tracks += [plus] + [None] * (spread and index < len(pairs) - 1)
+        tracks += [plus] + [None] * (index < len(pairs) - 1)
     tracks += supply
     for index, (_, minus) in reversed(list(enumerate(pairs))):
-        tracks += [None] * (spread and index < len(pairs) - 1) + [minus]
-    if others and tracks and len(tracks) + len(others) < fits:
-        tracks.append(None)
-    tracks += others
-    assert len(tracks) <= fits, f"{sorted(nets)} need more than {room} um of tracks"
-    return tracks
+        tracks += [None] * (index < len(pairs) - 1) + [minus]
+    return tracks + [None] * bool(tracks and others) + others
 
 
 def cell_nets(ports):
@@ -292,8 +286,8 @@ def draw_row(canvas, kit, y, kind, pattern, legend, channel, right):
     tie = "vss" if kind == "nmos" else "vdd"
     units = row_units(kind, pattern, legend)
     fingers = [size[0] / size[2] for *_, size in units]
-    sd = track_order({n for d, _, s, _ in units for n in (d, s)}, 99.0, channel)
-    gates = track_order({g for _, g, _, _ in units}, 99.0, channel)
+    sd = track_order({n for d, _, s, _ in units for n in (d, s)}, channel)
+    gates = track_order({g for _, g, _, _ in units}, channel)
     base = y + 0.6 + len(sd) * TRACK
     sd_y = {net: base - 0.6 - i * TRACK for i, net in enumerate(sd) if net}
     gate_base = base + max(fingers) + 1.6
@@ -365,8 +359,8 @@ def draw_cell(layout, kit, ports):
 
     # resistors, upright, their pads run down or up to the tracks
     y += 1.0
-    low_nets = track_order({r[2] for r in CELL_RESISTORS}, 3.0, channel)
-    high_nets = track_order({r[3] for r in CELL_RESISTORS}, 3.0, channel)
+    low_nets = track_order({r[2] for r in CELL_RESISTORS}, channel)
+    high_nets = track_order({r[3] for r in CELL_RESISTORS}, channel)
     low_y = {net: y + 0.2 + i * TRACK for i, net in enumerate(low_nets) if net}
     base = y + 1.4 + len(low_nets) * TRACK
     high_y = {net: base + max(r[5] for r in CELL_RESISTORS) + 1.5 + i * TRACK for i, net in enumerate(high_nets) if net}
