@@ -342,8 +342,7 @@ def draw_cell(layout, kit, ports):
     channel = cell_nets(ports)
     tracks, wells, tie_reach = [], [], 0.0
 
-    # transistor rows
-    # Rows end on the same edge, next to the channel, so the short rows' tracks stay short.
+    # transistor rows, ending on one edge next to the channel, so the short rows' tracks stay short
     right = max(row_width(kit, *row) for row in CELL_ROWS)
     y = 0.5
     for index, (kind, pattern, legend) in enumerate(CELL_ROWS):
@@ -417,6 +416,7 @@ def draw_cell(layout, kit, ports):
     # capacitors; the top plate leaves on TopMetal1 below its MIM
     for (_, top, bottom, side), y in zip(CELL_CAPS, cap_y):
         x0 = snap(max(columns.values()) + 2.0 - side)
+        assert x0 + 1.0 < columns[bottom] < x0 + side - 1.0, f"the {bottom} column misses its capacitor"
         canvas.place(kit.device("cmim", w=f"{side}u", l=f"{side}u"), x0, y)
         canvas.stack(columns[bottom], y + side / 2)
         tab, middle = columns[top], x0 + side / 2
