@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Gyrator core layout: two mirrored gm_cell beside the unit-capacitor matrix, written to build/gds/gyrator.gds."""
 import argparse
+import itertools
 import os
 import re
 import sys
@@ -430,27 +431,40 @@ def draw_cell(layout, kit, ports):
 
 # capacitor matrix
 
+def balanced_set(free, size):
+    """The nearest free slots, size of them, whose sum is the centre and whose mirrors are free too."""
+    nearest = sorted(free, key=lambda p: (abs(p[0]) + abs(p[1]), p[1], p[0]))[:24]
+    for spots in itertools.combinations(nearest, size):
+        if (sum(p[0] for p in spots), sum(p[1] for p in spots)) == (0, 0) and all((-x, -y) in free for x, y in spots):
+            return spots
+    return None
+
+
 def assign_units(arrays):
-    """Spread each array over its rows in point-symmetric pairs, so every centroid is the matrix centre.
-    An odd array takes the centre, and a second one a triple whose mirrors become dummies."""
+    """Spread each array over its rows so that every centroid is the matrix centre. An odd array first
+    takes the fewest slots that balance on their own (the centre, or three or five around it), whose
+    mirrors become dummies; then every array fills point-symmetric pairs."""
     half_x, half_y = COLUMNS // 2, len(ROWS) // 2
     group = {"T": "T", "Y": "Y", "Z": "Y"}
     assert [group[k] for k in ROWS] == [group[k] for k in reversed(ROWS)], "the rows must be symmetric"
-    slots = {"T": [], "Y": []}
+    slots = {"T": set(), "Y": set()}
     for r, kind in enumerate(ROWS):
-        slots[group[kind]] += [(c - half_x, r - half_y) for c in range(COLUMNS)]
+        slots[group[kind]] |= {(c - half_x, r - half_y) for c in range(COLUMNS)}
+    kinds = {name: "Y" if {"yp", "yn"} >= set(a["plates"]) - {"vss"} else "T" for name, a in arrays.items()}
     need = {name: array["units"] for name, array in arrays.items()}
     placed = {}
-    odd = sorted(name for name, units in need.items() if units % 2)
-    assert len(odd) <= 2, f"more than two odd arrays: {odd}"
-    for name, spots in zip(odd, [[(0, 0)], [(2, 0), (-1, 2), (-1, -2)]]):
-        for p in spots:
-            placed[p] = name
-            placed.setdefault((-p[0], -p[1]), "dummy")
+    for name in sorted(n for n in need if need[n] % 2):
+        free = slots[kinds[name]] - set(placed)
+        spots = next(filter(None, (balanced_set(free, size) for size in (1, 3, 5))), None)
+        assert spots, f"no balanced odd set for {name}"
+        for x, y in spots:
+            placed[(x, y)] = name
+        for x, y in spots:
+            placed.setdefault((-x, -y), "dummy")
         need[name] -= len(spots)
     for kind in "TY":
-        names = [n for n, a in arrays.items() if (kind == "Y") == ({"yp", "yn"} >= set(a["plates"]) - {"vss"})]
-        total = {n: need[n] for n in names}
+        names = [n for n in arrays if kinds[n] == kind]
+        total = {n: max(need[n], 1) for n in names}
         pairs = [p for p in slots[kind] if p not in placed and (p[1] > 0 or (p[1] == 0 and p[0] > 0))]
         for p in sorted(pairs, key=lambda p: (abs(p[0]) + abs(p[1]), p[1], p[0])):
             left = [n for n in names if need[n] > 0]
