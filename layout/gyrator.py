@@ -1,0 +1,692 @@
+#!/usr/bin/env python3
+"""Gyrator core layout: two mirrored gm_cell beside the unit-capacitor matrix, written to build/gds/gyrator.gds."""
+import argparse
+import itertools
+import os
+import re
+import sys
+from pathlib import Path
+
+KLAYOUT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
+sys.path[:0] = [str(KLAYOUT), str(KLAYOUT / "pycell4klayout-api/source/python")]
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev PCells
+
+ROOT = Path(__file__).resolve().parents[1]
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0), "nwell": (31, 0),
+    "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0), "m4": (50, 0),
+    "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0), "tv2": (133, 0), "tm2": (134, 0),
+}
+LABEL = 25
+
+# Typical sheet resistance in ohm per square, read from the kit's interconnect file
+ITF = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf"
+SHEET = {name: float(re.search(rf"CONDUCTOR\s+{layer}\s*{{[^}}]*RPSQ=([0-9.]+)", ITF.read_text())[1])
+         for name, layer in (("m4", "Metal4"), ("m5", "Metal5"), ("tm1", "TopMetal1"), ("tm2", "TopMetal2"))}
+
+# gm_cell rows, bottom to top: kind, unit order, and for each letter the device, its drain, gate and
+# source, and the unit it is split into (w, l, ng). A "d" is a dummy of the row's first unit, tied
+# off. Matched devices are split into equal units in common-centroid order.
+CELL_ROWS = [
+    ("nmos", "d" + "B" * 11 + "XTYb" + "B" * 11 + "d", {
+        "B": ("XMT1", "stail", "itail", "vss", (16, 0.5, 4)),
+        "b": ("XMT1", "stail", "itail", "vss", (4, 0.5, 1)),
+        "T": ("XMT0", "itail", "itail", "vss", (8, 0.5, 2)),
+        "X": ("XMT2", "saux", "itail", "vss", (12, 0.5, 3)),
+        "Y": ("XMT3", "sloss", "itail", "vss", (4, 0.5, 1)),
+    }),
+    ("nmos", "dABBAABBAd", {
+        "A": ("XM1", "d1", "inp", "stail", (16, 0.5, 2)),
+        "B": ("XM2", "d2", "inn", "stail", (16, 0.5, 2)),
+    }),
+    ("nmos", "dABBAABd", {
+        "A": ("XMX1", "d2", "inp", "saux", (20, 0.3, 3)),
+        "B": ("XMX2", "d1", "inn", "saux", (20, 0.3, 3)),
+    }),
+    ("nmos", "dABBAABBAd", {
+        "A": ("XM3", "outn", "vcasc", "d1", (14, 0.3, 2)),
+        "B": ("XM4", "outp", "vcasc", "d2", (14, 0.3, 2)),
+    }),
+    ("nmos", "dABd", {
+        "A": ("XML1", "outp", "outp", "sloss", (1, 0.5, 1)),
+        "B": ("XML2", "outn", "outn", "sloss", (1, 0.5, 1)),
+    }),
+    ("nmos", "dABd", {
+        "A": ("XMN2", "outn", "outp", "sneg", (1, 2, 1)),
+        "B": ("XMN3", "outp", "outn", "sneg", (1, 2, 1)),
+    }),
+    ("nmos", "dABd", {
+        "A": ("XMN0", "ineg", "ineg", "vss", (1, 4, 1)),
+        "B": ("XMN1", "sneg", "ineg", "vss", (2, 4, 1)),
+    }),
+    ("nmos", "dABCDEFd", {
+        "A": ("XMI0", "icm", "icm", "vss", (1, 1, 1)),
+        "B": ("XMI1", "lad", "icm", "vss", (1, 1, 1)),
+        "C": ("XMI4", "vcp", "icm", "vss", (1, 1, 1)),
+        "D": ("XMR0", "rbot", "rbot", "vss", (0.5, 0.5, 1)),
+        "E": ("XMT4", "pref", "itail", "vss", (2.5, 0.5, 1)),
+        "F": ("XMA0", "ctail", "itail", "vss", (2, 0.5, 1)),
+    }),
+    ("nmos", "dABd", {
+        "A": ("XMA1", "pa", "vcm", "ctail", (2, 0.5, 1)),
+        "B": ("XMA2", "pc", "vref", "ctail", (2, 0.5, 1)),
+    }),
+    ("pmos", "dBCCBBTCCBCBd", {
+        "B": ("XMP1", "un", "pref", "vdd", (50, 0.5, 10)),
+        "C": ("XMP2", "up", "pref", "vdd", (50, 0.5, 10)),
+        "T": ("XMP0", "pref", "pref", "vdd", (5, 0.5, 1)),
+    }),
+    ("pmos", "d" + "ABBAABBAABBAABBAAB" + "d", {
+        "A": ("XMC1", "outn", "vcp", "un", (40, 0.5, 8)),
+        "B": ("XMC2", "outp", "vcp", "up", (40, 0.5, 8)),
+    }),
+    ("pmos", "dABBAABBAABd", {
+        "A": ("XMA5", "un", "pc", "vdd", (50, 0.5, 10)),
+        "B": ("XMA6", "up", "pc", "vdd", (50, 0.5, 10)),
+    }),
+    ("pmos", "dABCDEd", {
+        "A": ("XMA3", "pa", "pa", "vdd", (5, 0.5, 1)),
+        "B": ("XMA4", "pc", "pc", "vdd", (5, 0.5, 1)),
+        "C": ("XMI2", "lad", "lad", "vdd", (20, 1, 2)),
+        "D": ("XMI3", "vcasc", "lad", "vdd", (20, 1, 2)),
+        "E": ("XMCR", "vcp", "vcp", "acp", (3, 0.5, 1)),
+    }),
+]
+
+# device, model, bottom net, top net, w, l
+CELL_RESISTORS = [
+    ("XRS", "rppd", "vdd", "acp", 0.5, 88),
+    ("XR1", "rppd", "rbot", "vref", 0.5, 92),
+    ("XR2", "rppd", "vcasc", "vref", 0.5, 77),
+    ("XRC1", "rhigh", "outp", "vcm", 0.5, 200),
+    ("XRC2", "rhigh", "outn", "vcm", 0.5, 200),
+]
+
+# device, top plate, bottom plate, side
+CELL_CAPS = [
+    ("XCB1", "vcasc", "vss", 36),
+    ("XCB2", "vref", "vss", 25.8),
+    ("XCB3", "vcp", "vdd", 25.8),
+    ("XCF1", "outp", "vcm", 8.2),
+    ("XCF2", "outn", "vcm", 8.2),
+]
+
+# Channel columns, left to right. Quiet bias and supply columns separate the ports, and each half of
+# a pair has neighbours like its twin's.
+COLUMN_ORDER = ["vdd", "icm", "outp", "itail", "inp", "vss", "inn", "ineg", "outn", "vcasc"]
+PAIRS = [("outp", "outn"), ("inp", "inn"), ("up", "un"), ("d1", "d2"), ("pa", "pc")]
+
+TRACK = 0.42        # M2 track pitch in a row
+COLUMN = 0.6        # M3 column pitch over the rows
+CHANNEL = 1.2       # and in the channel, wider against coupling between the long port columns
+GAP = 1.2           # between units in a row
+
+# Capacitor matrix. "T" rows carry the xp, tp, tn and xn lines, "Y" and "Z" rows yp and yn in either
+# order. Every T or X line then lies beside a yp line as often as beside a yn line, so the wiring adds
+# no differential coupling between the gyrator's nodes. The right-hand trunks swap yp and yn for the
+# same reason.
+UNIT = 13.9
+PITCH = 20.0
+COLUMNS = 11
+ROWS = "TZTTYTYTTZT"
+LINES = {"T": [("xp", 5), ("tp", 8), ("tn", 8), ("xn", 5)], "Y": [("yp", 10), ("yn", 10)],
+         "Z": [("yn", 10), ("yp", 10)]}
+RIGHT = {"yp": "yn", "yn": "yp"}
+TRUNK = 10.0
+TRUNK_ORDER = ["tp", "tn", "yp", "yn", "xp", "xn"]     # outermost first
+TRUNK_GAP = 5.0
+STUB = 16.0
+STUB_PORTS = ["inp", "inn", "outp", "outn"]
+
+
+# netlists
+
+def subckt_ports(path, name):
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            return words[2:]
+    raise SystemExit(f"{path}: no .subckt {name}")
+
+
+def gyrator_netlist():
+    """The gyrator's ports, each cell's port-to-net map, and the unit arrays of circuits/gyrator.sp."""
+    path = ROOT / "circuits/gyrator.sp"
+    cell_ports = subckt_ports(ROOT / "circuits/gm_cell.sp", "gm_cell")
+    cells, arrays = {}, {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[-1] == "gm_cell":
+            cells[words[0]] = dict(zip(cell_ports, words[1:-1]))
+        unit = re.fullmatch(r"X(\w+)_\d+", words[0]) if words and "cap_cmim" in words else None
+        if unit:
+            plates = tuple(words[1:3])
+            name = unit[1]
+            if name not in arrays:
+                arrays[name] = {"plates": plates, "units": 0, "alternating": False}
+            arrays[name]["units"] += 1
+            arrays[name]["alternating"] |= plates != arrays[name]["plates"]
+    return subckt_ports(path, "gyrator"), cell_ports, cells["XA"], cells["XB"], arrays
+
+
+# drawing helpers
+
+class Canvas:
+    def __init__(self, layout, cell):
+        self.layout, self.cell = layout, cell
+        self.index = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+    def box(self, layer, x0, y0, x1, y1):
+        """A rectangle on the 5 nm grid, its size kept."""
+        left, bottom = snap(min(x0, x1)), snap(min(y0, y1))
+        box = pya.DBox(left, bottom, left + snap(abs(x1 - x0)), bottom + snap(abs(y1 - y0)))
+        self.cell.shapes(self.index[layer]).insert(box)
+
+    def place(self, child, x, y, mirror=False):
+        trans = pya.DCplxTrans(1, 180 if mirror else 0, mirror, snap(x), snap(y))
+        self.cell.insert(pya.DCellInstArray(child.cell_index(), trans))
+
+    def label(self, layer, text, x, y):
+        index = self.layout.layer(LAYERS[layer][0], LABEL)
+        self.cell.shapes(index).insert(pya.DText(text, x, y))
+
+    def vias(self, via, x0, y0, x1, y1, size, space):
+        """As many vias as fit in the box, centred."""
+        pitch = size + space
+        count_x = max(1, int((x1 - x0 - size) / pitch) + 1)
+        count_y = max(1, int((y1 - y0 - size) / pitch) + 1)
+        start_x = (x0 + x1) / 2 - ((count_x - 1) * pitch + size) / 2
+        start_y = (y0 + y1) / 2 - ((count_y - 1) * pitch + size) / 2
+        for i in range(count_x):
+            for j in range(count_y):
+                x, y = start_x + i * pitch, start_y + j * pitch
+                self.box(via, x, y, x + size, y + size)
+
+    def via(self, via, x, y, size=0.19):
+        self.box(via, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def stack(self, x, y):
+        """A Metal3 column up to Metal5."""
+        self.via("v3", x, y)
+        self.box("m4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        self.via("v4", x, y)
+
+
+def snap(value):
+    return round(value * 200) / 200
+
+
+class Kit:
+    """IHP's PCells, one variant at a time, and the shapes read back from them."""
+
+    def __init__(self, layout):
+        self.layout, self.cache = layout, {}
+
+    def device(self, name, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.cache:
+            self.cache[key] = self.layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+        return self.cache[key]
+
+    def shapes(self, cell, layer):
+        index = self.layout.layer(*LAYERS[layer])
+        return sorted({(s.dbox.left, s.dbox.bottom, s.dbox.right, s.dbox.top) for s in cell.shapes(index).each()})
+
+    def mos(self, kind, w, l, ng):
+        cell = self.device(kind, w=f"{w}u", l=f"{l}u", ng=ng)
+        finger = w / ng
+        strips = [b for b in self.shapes(cell, "m1") if abs(b[3] - b[1] - finger) < 0.01]
+        active = max(self.shapes(cell, "activ"), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+        return cell, finger, strips, self.shapes(cell, "poly"), active[2] - active[0]
+
+
+# gm_cell
+
+def track_order(nets, order):
+    """Tracks of a row: each pair straddles the supply so both halves see the same neighbours, with an
+    empty track between pairs and before the other nets."""
+    pairs = [pair for pair in PAIRS if set(pair) <= nets]
+    supply = [net for net in ("vss", "vdd") if net in nets]
+    others = sorted(nets - {n for pair in pairs for n in pair} - set(supply), key=order.index)
+    tracks = []
+    for index, (plus, _) in enumerate(pairs):
+        tracks += [plus] + [None] * (index < len(pairs) - 1)
+    tracks += supply
+    for index, (_, minus) in reversed(list(enumerate(pairs))):
+        tracks += [None] * (index < len(pairs) - 1) + [minus]
+    return tracks + [None] * bool(tracks and others) + others
+
+
+def cell_nets(ports):
+    nets = list(ports)
+    for _, _, legend in CELL_ROWS:
+        for _, *terminals, _ in legend.values():
+            nets += terminals
+    for _, _, low, high, _, _ in CELL_RESISTORS:
+        nets += [low, high]
+    for _, top, bottom, _ in CELL_CAPS:
+        nets += [top, bottom]
+    order = [n for n in COLUMN_ORDER if n in nets]
+    return order + [n for n in dict.fromkeys(nets) if n not in order]
+
+
+def row_units(kind, pattern, legend):
+    tie = "vss" if kind == "nmos" else "vdd"
+    first = next(iter(legend.values()))
+    return [(tie, tie, tie, first[4]) if letter == "d" else legend[letter][1:] for letter in pattern]
+
+
+def row_width(kit, kind, pattern, legend):
+    return sum(kit.mos(kind, *size)[4] + GAP for *_, size in row_units(kind, pattern, legend)) - GAP
+
+
+def draw_row(canvas, kit, y, kind, pattern, legend, channel, right):
+    """One row of units ending at x = right: source and drain tracks below, gate tracks above, and
+    the tie on top. Returns the M2 tracks and the row's top."""
+    tie = "vss" if kind == "nmos" else "vdd"
+    units = row_units(kind, pattern, legend)
+    fingers = [size[0] / size[2] for *_, size in units]
+    sd = track_order({n for d, _, s, _ in units for n in (d, s)}, channel)
+    gates = track_order({g for _, g, _, _ in units}, channel)
+    base = y + 0.6 + len(sd) * TRACK
+    sd_y = {net: base - 0.6 - i * TRACK for i, net in enumerate(sd) if net}
+    gate_base = base + max(fingers) + 1.6
+    gate_y = {net: gate_base + i * TRACK for i, net in enumerate(gates) if net}
+    top = gate_base + len(gates) * TRACK
+
+    start = x = right - row_width(kit, kind, pattern, legend)
+    for drain, gate, source, (w, l, ng) in units:
+        device, finger, strips, polys, width = kit.mos(kind, w, l, ng)
+        canvas.place(device, x, base)
+        for k, (x0, _, x1, _) in enumerate(strips):
+            ty = sd_y[drain if k % 2 else source]
+            cx = x + (x0 + x1) / 2
+            canvas.box("m1", x + x0, ty, x + x1, base + 0.1)
+            canvas.box("m1", cx - 0.13, ty - 0.145, cx + 0.13, ty + 0.145)
+            canvas.via("v1", cx, ty)
+
+        # gate contacts on a poly bar above the fingers, clear of the pSD edge
+        left, right = x + polys[0][0], x + polys[-1][2]
+        middle = (left + right) / 2
+        bar0, bar1 = min(left, middle - 0.2), max(right, middle + 0.2)
+        for p in polys:
+            canvas.box("poly", x + p[0], base + finger + 0.1, x + p[2], base + finger + 0.86)
+        canvas.box("poly", bar0, base + finger + 0.5, bar1, base + finger + 0.86)
+        count = max(1, int((bar1 - bar0 - 0.3) / 0.4) + 1)
+        for c in range(count):
+            cx = middle + (c - (count - 1) / 2) * 0.4
+            canvas.box("cont", cx - 0.08, base + finger + 0.6, cx + 0.08, base + finger + 0.76)
+        canvas.box("m1", bar0, base + finger + 0.55, bar1, top)
+        canvas.via("v1", middle, gate_y[gate])
+        x += width + GAP
+
+    # substrate or well tie
+    tie_y = top + 1.1
+    canvas.box("activ", start - 0.5, tie_y - 0.5, right + 0.5, tie_y + 0.5)
+    if kind == "nmos":
+        canvas.box("psd", start - 0.53, tie_y - 0.53, right + 0.53, tie_y + 0.53)
+    canvas.box("m1", start - 0.5, tie_y - 0.4, right + 0.5, tie_y + 0.4)
+    for c in range(int((right - start + 0.6) / 0.5)):
+        canvas.box("cont", start + c * 0.5 - 0.38, tie_y - 0.08, start + c * 0.5 - 0.22, tie_y + 0.08)
+    for c in range(int((right - start + 0.6) / 2.0)):
+        canvas.via("v1", start + c * 2.0 - 0.3, tie_y)
+    tracks = [(tie, tie_y, start - 0.5, right)] + [(n, ty, start, right) for n, ty in (*sd_y.items(), *gate_y.items())]
+    distance = tie_y - 0.5 - base if kind == "nmos" else 0.0     # farthest N+ edge from the tie
+    return tracks, tie_y + 0.6, start, distance
+
+
+def draw_cell(layout, kit, ports):
+    """One gm_cell with its channel of Metal3 columns on the right."""
+    cell = layout.create_cell("gm_cell")
+    canvas = Canvas(layout, cell)
+    channel = cell_nets(ports)
+    tracks, wells, tie_reach = [], [], 0.0
+
+    # transistor rows, ending on one edge next to the channel, so the short rows' tracks stay short
+    right = max(row_width(kit, *row) for row in CELL_ROWS)
+    y = 0.5
+    for index, (kind, pattern, legend) in enumerate(CELL_ROWS):
+        row, top, start, distance = draw_row(canvas, kit, y, kind, pattern, legend, channel, right)
+        tracks += row
+        tie_reach = max(tie_reach, distance)
+        if kind == "pmos":
+            wells.append((y - 0.5, top + 0.3, start))
+        following = CELL_ROWS[index + 1][0] if index + 1 < len(CELL_ROWS) else kind
+        y = top + 0.4 + (2.0 if following != kind else 0.0)
+    if wells:
+        canvas.box("nwell", min(w[2] for w in wells) - 1.0, min(w[0] for w in wells), right + 1.0, max(w[1] for w in wells))
+
+    # resistors, upright, their pads run down or up to the tracks
+    y += 1.0
+    low_nets = track_order({r[2] for r in CELL_RESISTORS}, channel)
+    high_nets = track_order({r[3] for r in CELL_RESISTORS}, channel)
+    low_y = {net: y + 0.2 + i * TRACK for i, net in enumerate(low_nets) if net}
+    base = y + 1.4 + len(low_nets) * TRACK
+    high_y = {net: base + max(r[5] for r in CELL_RESISTORS) + 1.5 + i * TRACK for i, net in enumerate(high_nets) if net}
+    x = right - sum(r[4] + 2.0 for r in CELL_RESISTORS) + 2.0
+    block = x
+    for _, model, low, high, w, l in CELL_RESISTORS:
+        canvas.place(kit.device(model, w=f"{w}u", l=f"{l}u", b=0), x + 0.2, base)
+        middle = x + 0.2 + w / 2
+        canvas.box("m1", x + 0.22, low_y[low] - 0.145, x + 0.18 + w, base - 0.13)
+        canvas.box("m1", x + 0.22, base + l + 0.13, x + 0.18 + w, high_y[high] + 0.145)
+        canvas.via("v1", middle, low_y[low])
+        canvas.via("v1", middle, high_y[high])
+        x += w + 2.0
+    tracks += [(n, ty, block, x) for n, ty in (*low_y.items(), *high_y.items())]
+    height = max(high_y.values()) + 1.0
+
+    # the capacitors stack over the channel from the bottom, and the stubs to the trunks leave above them
+    cap_y, y = [], 6.0
+    for _, _, _, side in CELL_CAPS:
+        cap_y.append(y)
+        y += side + 6.0
+    stub_y = {port: y + STUB / 2 + i * (STUB + 2.0) for i, port in enumerate(STUB_PORTS)}
+    height = max(height, max(stub_y.values()) + STUB / 2 + 1.0)
+
+    # A net that only joins transistors gets its column over its own rows, so its tracks end with the
+    # rows. The others run to the channel, a column each, only as long as what they join.
+    shared = set(ports) | {n for cap in CELL_CAPS for n in cap[1:3]} | {n for r in CELL_RESISTORS for n in r[2:4]}
+    columns, spans = {}, []
+    for net in [n for n in channel if n not in shared]:
+        ends = [end for n, _, _, end in tracks if n == net]
+        ys = [ty for n, ty, _, _ in tracks if n == net]
+        x = min(ends) - 0.5
+        while any(abs(x - other) < COLUMN and low <= max(ys) and min(ys) <= high for other, low, high in spans):
+            x -= COLUMN
+        columns[net] = snap(x)
+        spans.append((x, min(ys), max(ys)))
+    start = snap(cell.dbbox().right + 1.5)
+    for i, net in enumerate(n for n in channel if n in shared):
+        columns[net] = start + i * CHANNEL
+    reach = {net: [ty for n, ty, _, _ in tracks if n == net] for net in channel}
+    for net in ports:
+        reach[net] += [stub_y.get(net, height - 1.0), height - 0.5]
+    for net in ("vdd", "vss"):
+        reach[net].append(0.0)
+    for (_, top, bottom, side), y in zip(CELL_CAPS, cap_y):
+        reach[bottom].append(y + side / 2)
+        reach[top].append(y - 2.5)
+    for net, cx in columns.items():
+        canvas.box("m3", cx - 0.13, min(reach[net]) - 0.5, cx + 0.13, max(reach[net]) + 0.5)
+    for net, ty, x0, end in tracks:
+        canvas.box("m2", min(x0, columns[net] - 0.15), ty - 0.1, max(end, columns[net] + 0.15), ty + 0.1)
+        canvas.via("v2", columns[net], ty)
+
+    # capacitors; the top plate leaves on TopMetal1 below its MIM
+    for (_, top, bottom, side), y in zip(CELL_CAPS, cap_y):
+        x0 = snap(max(columns.values()) + 2.0 - side)
+        assert x0 + 1.0 < columns[bottom] < x0 + side - 1.0, f"the {bottom} column misses its capacitor"
+        canvas.place(kit.device("cmim", w=f"{side}u", l=f"{side}u"), x0, y)
+        canvas.stack(columns[bottom], y + side / 2)
+        tab, middle = columns[top], x0 + side / 2
+        canvas.box("tm1", min(tab, middle) - 1.0, y - 3.5, max(tab, middle) + 1.0, y - 1.5)
+        canvas.box("tm1", middle - 1.0, y - 3.5, middle + 1.0, y + 1.0)
+        canvas.box("m5", tab - 0.5, y - 3.1, tab + 0.5, y - 1.9)
+        canvas.via("tv1", tab, y - 2.5, 0.42)
+        canvas.stack(tab, y - 2.5)
+    return cell, columns, height, stub_y, tie_reach
+
+
+# capacitor matrix
+
+def balanced_set(free, size):
+    """The nearest free slots, size of them, whose sum is the centre and whose mirrors are free too."""
+    nearest = sorted(free, key=lambda p: (abs(p[0]) + abs(p[1]), p[1], p[0]))[:24]
+    for spots in itertools.combinations(nearest, size):
+        if (sum(p[0] for p in spots), sum(p[1] for p in spots)) == (0, 0) and all((-x, -y) in free for x, y in spots):
+            return spots
+    return None
+
+
+def assign_units(arrays):
+    """Spread each array over its rows so that every centroid is the matrix centre. An odd array first
+    takes the fewest slots that balance on their own (the centre, or three or five around it), whose
+    mirrors become dummies; then every array fills point-symmetric pairs."""
+    half_x, half_y = COLUMNS // 2, len(ROWS) // 2
+    group = {"T": "T", "Y": "Y", "Z": "Y"}
+    assert [group[k] for k in ROWS] == [group[k] for k in reversed(ROWS)], "the rows must be symmetric"
+    slots = {"T": set(), "Y": set()}
+    for r, kind in enumerate(ROWS):
+        slots[group[kind]] |= {(c - half_x, r - half_y) for c in range(COLUMNS)}
+    kinds = {name: "Y" if {"yp", "yn"} >= set(a["plates"]) - {"vss"} else "T" for name, a in arrays.items()}
+    need = {name: array["units"] for name, array in arrays.items()}
+    placed = {}
+    for name in sorted(n for n in need if need[n] % 2):
+        free = slots[kinds[name]] - set(placed)
+        spots = next(filter(None, (balanced_set(free, size) for size in (1, 3, 5))), None)
+        assert spots, f"no balanced odd set for {name}"
+        for x, y in spots:
+            placed[(x, y)] = name
+        for x, y in spots:
+            placed.setdefault((-x, -y), "dummy")
+        need[name] -= len(spots)
+    for kind in "TY":
+        names = [n for n in arrays if kinds[n] == kind]
+        total = {n: max(need[n], 1) for n in names}
+        pairs = [p for p in slots[kind] if p not in placed and (p[1] > 0 or (p[1] == 0 and p[0] > 0))]
+        for p in sorted(pairs, key=lambda p: (abs(p[0]) + abs(p[1]), p[1], p[0])):
+            left = [n for n in names if need[n] > 0]
+            name = max(left, key=lambda n: (need[n] / total[n], -names.index(n))) if left else "dummy"
+            placed[p] = placed[(-p[0], -p[1])] = name
+            if left:
+                need[name] -= 2
+    assert not any(need.values()), f"units left over: {need}"
+    return placed
+
+
+def spacing(a, b):
+    return 5.0 if max(a, b) > 5.0 else 2.0
+
+
+def draw_matrix(canvas, kit, arrays, y0):
+    """The matrix with its ring of dummies, centred on x = 0."""
+    placed = assign_units(arrays)
+    unit = kit.device("cmim", w=f"{UNIT}u", l=f"{UNIT}u")
+    half_x, half_y = COLUMNS // 2, len(ROWS) // 2
+    kinds = "R" + ROWS + "R"
+    heights = []
+    for kind in kinds:
+        lines = LINES.get(kind, [])
+        heights.append(max(17.5, sum(w for _, w in lines) + sum(spacing(a[1], b[1]) for a, b in zip(lines, lines[1:]))))
+    bases = [y0 + sum(heights[:r]) + 5.0 * r for r in range(len(kinds))]
+    top = bases[-1] + heights[-1]
+    left = -(half_x + 1) * PITCH - UNIT / 2 - 0.6
+    right = (half_x + 1) * PITCH + UNIT / 2 + 4.5
+    count = {name: 0 for name in arrays}
+    lines_drawn, terminals, grounded = [], [], []
+
+    for r, kind in enumerate(kinds):
+        line_y, ly = {}, bases[r]
+        lines = LINES.get(kind, [])
+        for i, (net, w) in enumerate(lines):
+            line_y[net] = (ly, ly + w)
+            ly += w + (spacing(w, lines[i + 1][1]) if i + 1 < len(lines) else 0)
+        lines_drawn += [(net, ya, yb) for net, (ya, yb) in line_y.items()]
+        mim = bases[r] + (heights[r] - UNIT) / 2
+        for c in range(-half_x - 1, half_x + 2):
+            x = c * PITCH - UNIT / 2
+            canvas.place(unit, x, mim)
+            name = "dummy" if kind == "R" or abs(c) > half_x else placed[(c, r - 1 - half_y)]
+            top_net = bottom_net = "vss"
+            if name != "dummy":
+                top_net, bottom_net = arrays[name]["plates"]
+                if arrays[name]["alternating"] and count[name] % 2:
+                    top_net, bottom_net = bottom_net, top_net
+                count[name] += 1
+
+            # The top plate's TM1 and the bottom plate's strip beside it reach only as far as their
+            # own line, so other lines cross little of them. The MIM sits in the middle of its band,
+            # so a plus line and its minus twin cross it alike.
+            canvas.box("m5", x + UNIT, mim - 0.6, x + UNIT + 4.5, mim + UNIT + 0.6)
+            if top_net in line_y:
+                ya, yb = line_y[top_net]
+                canvas.box("tm1", x + 0.02, min(ya, mim + 0.02), x + UNIT - 0.02, max(yb, mim + UNIT - 0.02))
+                canvas.vias("tv2", x + 1.0, ya + 0.6, x + UNIT - 1.0, yb - 0.6, 0.9, 1.06)
+                terminals.append((name, top_net, x + UNIT / 2, (ya + yb) / 2, yb - ya))
+            if bottom_net in line_y:
+                ya, yb = line_y[bottom_net]
+                canvas.box("tm1", x + UNIT + 2.0, min(ya, mim), x + UNIT + 4.2, max(yb, mim + UNIT))
+                canvas.vias("tv1", x + UNIT + 2.42, mim + 0.5, x + UNIT + 3.78, mim + UNIT - 0.5, 0.42, 0.42)
+                canvas.vias("tv2", x + UNIT + 2.5, ya + 0.6, x + UNIT + 3.7, yb - 0.6, 0.9, 1.06)
+                terminals.append((name, bottom_net, x + UNIT + 3.1, (ya + yb) / 2, yb - ya))
+            if name == "dummy":
+                canvas.box("tm1", x + UNIT + 2.0, mim, x + UNIT + 4.2, mim + UNIT)
+                canvas.box("tm1", x + 1.0, mim + 5.0, x + UNIT + 3.0, mim + 8.0)
+                canvas.vias("tv1", x + UNIT + 2.42, mim + 0.5, x + UNIT + 3.78, mim + UNIT - 0.5, 0.42, 0.42)
+            if bottom_net == "vss":
+                canvas.vias("v4", x + UNIT + 0.6, mim + 0.5, x + UNIT + 1.8, mim + UNIT - 0.5, 0.19, 0.29)
+                grounded.append((x, mim + UNIT))
+
+    # vss on Metal4: a strip in every gap between bands, joined under the two ring columns
+    gaps = [y0 - 7.5] + [(bases[r] + heights[r] + bases[r + 1]) / 2 for r in range(len(kinds) - 1)]
+    for gap in gaps[1:]:
+        canvas.box("m4", left, gap - 1.0, right, gap + 1.0)
+    for c in (-half_x - 1, half_x + 1):
+        x = c * PITCH + UNIT / 2
+        canvas.box("m4", x + 0.4, y0 - 9.0, x + 2.0, gaps[-1] + 1.0)
+    for x, plate_top in grounded:
+        canvas.box("m4", x + UNIT + 0.4, max(g for g in gaps if g < plate_top) - 1.0, x + UNIT + 2.0, plate_top)
+    return placed, lines_drawn, terminals, (left, y0, right, top)
+
+
+# core
+
+def draw_top(canvas, kit, layout):
+    ports, cell_ports, cell_a, cell_b, arrays = gyrator_netlist()
+    placed, lines, terminals, (left, bottom, right, top) = draw_matrix(canvas, kit, arrays, 0.0)
+    cell, columns, height, stub_y, tie_reach = draw_cell(layout, kit, cell_ports)
+
+    # trunks on TopMetal1 beside the matrix
+    slots, x = {}, max(-left, right) + TRUNK_GAP
+    for net in reversed(TRUNK_ORDER):
+        slots[net] = (x, x + TRUNK)
+        x += TRUNK + TRUNK_GAP
+    outer = x - TRUNK_GAP
+
+    def trunk(net, side):
+        if side > 0:
+            return -slots[net][1], -slots[net][0]
+        return slots[RIGHT.get(net, net)]
+
+    # the cells, mirrored about x = 0, their ports level with the matrix centre
+    cell_x = -(outer + 5.0 + cell.dbbox().right)
+    cell_y = snap((bottom + top) / 2 - sum(stub_y.values()) / len(stub_y))
+    canvas.place(cell, cell_x, cell_y)
+    canvas.place(cell, -cell_x, cell_y, mirror=True)
+    low = min(bottom, cell_y + min(stub_y.values()) - STUB / 2)
+
+    # stubs from the cells' ports to the trunks, Metal4 and Metal5 in parallel under the other trunks
+    stubs = []
+    for side, nets in ((1, cell_a), (-1, cell_b)):
+        for port, y in stub_y.items():
+            net = nets[port]
+            column = side * (cell_x + columns[port])
+            x0, x1 = trunk(net, side)
+            a, b = min(column - 0.4, x0), max(column + 0.4, x1)
+            for layer in ("m4", "m5"):
+                canvas.box(layer, a, cell_y + y - STUB / 2, b, cell_y + y + STUB / 2)
+            canvas.vias("v3", column - 0.13, cell_y + y - STUB / 2, column + 0.13, cell_y + y + STUB / 2, 0.19, 0.29)
+            canvas.vias("v4", a + 0.3, cell_y + y - STUB / 2 + 0.3, b - 0.3, cell_y + y + STUB / 2 - 0.3, 0.19, 1.0)
+            canvas.vias("tv1", x0 + 0.6, cell_y + y - STUB / 2 + 0.6, x1 - 0.6, cell_y + y + STUB / 2 - 0.6, 0.42, 0.42)
+            stubs.append((net, abs(column - (x0 + x1) / 2), (x0 + x1) / 2, cell_y + y))
+
+    # trunks, and the lines on TopMetal2 out to their own trunk on either side
+    for net in slots:
+        for side in (1, -1):
+            x0, x1 = trunk(net, side)
+            canvas.box("tm1", x0, low, x1, top)
+    for net, ya, yb in lines:
+        reach = max(abs(x) for x in trunk(net, 1) + trunk(net, -1))
+        canvas.box("tm2", -reach, ya, reach, yb)
+        for side in (1, -1):
+            x0, x1 = trunk(net, side)
+            canvas.vias("tv2", x0 + 0.6, ya + 0.6, x1 - 0.6, yb - 0.6, 0.9, 1.06)
+
+    # supplies: both cells' columns run down to bars under the matrix
+    for net, y in (("vss", -7.5), ("vdd", -13.0)):
+        column = cell_x + columns[net]
+        for side in (1, -1):
+            canvas.box("m3", side * column - 0.13, y - 1.5, side * column + 0.13, cell_y + 1.0)
+            canvas.vias("v3", side * column - 0.13, y - 1.5, side * column + 0.13, y + 1.5, 0.19, 0.29)
+        canvas.box("m4", column - 0.3, y - 1.5, -column + 0.3, y + 1.5)
+
+    # port labels: the cells' own ports on their columns, the nodes on the left-hand trunks
+    for side, nets in ((1, cell_a), (-1, cell_b)):
+        for port, net in nets.items():
+            if net in ports and net not in slots:
+                canvas.label("m3", net, side * (cell_x + columns[port]), cell_y + height - 1.0)
+    # gm_input joins X at the middle of its left-hand trunks, the nearest point to every C3 unit
+    for net in slots:
+        if net in ports:
+            x0, x1 = trunk(net, 1)
+            canvas.label("tm1", net, (x0 + x1) / 2, (bottom + top) / 2)
+            if not any(stub[0] == net for stub in stubs):
+                stubs.append((net, 0.0, (x0 + x1) / 2, (bottom + top) / 2))
+    return arrays, placed, terminals, stubs, tie_reach
+
+
+def report(arrays, placed, terminals, stubs, tie_reach, top):
+    """Each array's centroid, and the resistance from the nearer feed to its farthest unit, per plate."""
+    box = top.dbbox()
+    print(f"core {box.width():.1f} x {box.height():.1f} um, N+ at most {tie_reach:.1f} um from a substrate tie")
+    print(f"sheet resistance from {ITF.name}: " + ", ".join(f"{name} {ohm} ohm/sq" for name, ohm in SHEET.items()))
+    for name in arrays:
+        spots = [p for p, n in placed.items() if n == name]
+        cx, cy = (sum(p[i] for p in spots) / len(spots) for i in (0, 1))
+        worst = {}
+        for array, net, x, y, width in terminals:
+            if array == name:
+                ohm = min(length / STUB * SHEET["m4"] / 2 + abs(y - feed_y) / TRUNK * SHEET["tm1"]
+                          + abs(x - trunk_x) / width * SHEET["tm2"]
+                          for feed, length, trunk_x, feed_y in stubs if feed == net)
+                worst[net] = max(worst.get(net, 0.0), ohm)
+        feeds = ", ".join(f"{net} {ohm:.3f} ohm" for net, ohm in worst.items())
+        print(f"{name:4s} {len(spots):2d} units, centroid offset ({cx:.2f}, {cy:.2f}) units, farthest unit {feeds}")
+
+
+def write_schematic():
+    """The LVS schematic: circuits/gyrator.sp and gm_cell.sp without their estimated wire loads,
+    which the drawn wiring replaces and which no layout can match."""
+    folder = ROOT / "build/schematic"
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in ("gyrator.sp", "gm_cell.sp"):
+        lines = (ROOT / "circuits" / name).read_text().splitlines()
+        kept = [line for line in lines if not (line[:1] in "Cc" and len(line.split()) == 4)]
+        (folder / name).write_text("\n".join(kept) + "\n")
+
+
+def picture(gds, png):
+    view = pya.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(str(KLAYOUT.parent / "tech/sg13g2.lyp"))
+    for layer in view.each_layer():
+        if layer.source_layer == 63 or layer.source_datatype == LABEL:
+            layer.visible = False
+    view.set_config("background-color", "#ffffff")
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 960, 520)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--gds", default=str(ROOT / "build/gds/gyrator.gds"))
+    parser.add_argument("--png", help="also draw the layout into this picture")
+    args = parser.parse_args()
+
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("gyrator")
+    drawn = draw_top(Canvas(layout, top), Kit(layout), layout)
+    Path(args.gds).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(args.gds)
+    write_schematic()
+    if args.png:
+        picture(args.gds, args.png)
+    report(*drawn, top)
+
+
+if __name__ == "__main__":
+    main()
