@@ -13,6 +13,7 @@ build/rtl/search.vvp: rtl/search_cosim.sv rtl/search.sv
 
 rtl: build/rtl/search.vvp
 
+# the gyrator core's GDS, which signoff/gyrator.toml checks and signoff/caunif.toml simulates
 layout:
 	$${PYTHON_EXE:-python3} layout/gyrator.py
 
@@ -22,7 +23,7 @@ calibration: rtl
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 pending:
