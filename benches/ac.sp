@@ -1,5 +1,4 @@
 * ac: image rejection and gain after the trim search
-.include circuits/gyrator.sp
 .include circuits/caunif.sp
 .include benches/fixture.inc
 .include benches/code_pins.inc

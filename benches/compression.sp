@@ -1,5 +1,4 @@
 * compression: notch shift from the 200 mVpp pilot, transient at the trimmed code against .ac
-.include circuits/gyrator.sp
 .include circuits/caunif.sp
 .include benches/fixture.inc
 .include benches/code_pins.inc

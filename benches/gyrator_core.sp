@@ -1,5 +1,4 @@
 * gyrator_core: resonance and Q of the gyrator core alone, C3 on a quiet node X
-.include circuits/gyrator.sp
 
 Vdd vdd 0 {vdd}
 XDUT vdd 0 xp xn tp tn itail1 itail2 ineg1 ineg2 icm1 icm2 gyrator

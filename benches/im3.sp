@@ -1,5 +1,4 @@
 * im3: two tones of 20 mVpp differential at 39.5 and 40.5 MHz after the trim search
-.include circuits/gyrator.sp
 .include circuits/caunif.sp
 .include benches/fixture.inc
 .include benches/code_pins.inc

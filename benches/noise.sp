@@ -1,5 +1,4 @@
 * noise: input-referred noise at 40 MHz after the trim search
-.include circuits/gyrator.sp
 .include circuits/caunif.sp
 .include benches/fixture.inc
 .include benches/code_pins.inc

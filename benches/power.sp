@@ -1,5 +1,4 @@
 * power: supply power after the trim search, comparator powered down
-.include circuits/gyrator.sp
 .include circuits/caunif.sp
 .include benches/fixture.inc
 .include benches/code_pins.inc

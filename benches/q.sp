@@ -1,5 +1,4 @@
 * q: loaded Q of the gyrator resonator at every code, from the impedance at node T
-.include circuits/gyrator.sp
 .include circuits/caunif.sp
 .include benches/fixture.inc
 .include benches/code_pins.inc

@@ -1,5 +1,4 @@
 * startup: whole filter from a supply ramp of 0.1 us and of 2 us, pilot and clock running
-.include circuits/gyrator.sp
 .include circuits/caunif.sp
 .include benches/fixture.inc
 .include benches/code_pins.inc

@@ -9,7 +9,9 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[e
 FAILURES = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed!", re.I | re.M)
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-LEVELS = ["circuits/gyrator.sp", "circuits/caunif.sp"]
+# the gyrator is a drawn leaf, so signoff supplies it; decks add only the top level
+TOP = "circuits/caunif.sp"
+LEVELS = [TOP]
 
 
 class SimulationError(RuntimeError):
