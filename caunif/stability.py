@@ -185,6 +185,10 @@ def main():
         freqs, loop_gain = run_loop(folder / loop, loop, block, instance, nets)
         peak = 20 * np.log10(np.max(np.abs(loop_gain)))
         print(f"{loop}_loop_gain_db = {20 * np.log10(abs(loop_gain[0])):.1f}")
+        if loop == "offset_servo":
+            # what is left of the servo at the notch, against the 4.5 mS there
+            at_notch = np.interp(36e6, freqs, np.abs(loop_gain))
+            print(f"{loop}_gain_at_36mhz_db = {20 * np.log10(at_notch):.1f}")
         if loop in RINGS:
             print(f"{loop}_gain_margin_db = {-peak:.1f}")
         else:
