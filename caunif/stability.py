@@ -186,7 +186,7 @@ def main():
         peak = 20 * np.log10(np.max(np.abs(loop_gain)))
         print(f"{loop}_loop_gain_db = {20 * np.log10(abs(loop_gain[0])):.1f}")
         if loop == "offset_servo":
-            # what is left of the servo at the notch, against the 4.5 mS there
+            # the loop gain left at the notch bounds the loss that the servo adds there
             at_notch = np.interp(36e6, freqs, np.abs(loop_gain))
             print(f"{loop}_gain_at_36mhz_db = {20 * np.log10(at_notch):.1f}")
         if loop in RINGS:
