@@ -23,8 +23,10 @@ TRANSIENT = """\
 * calibration transient with the search logic in Icarus
 {header}
 .include {root}/benches/fixture.inc
-* KLU takes a third of the time of the default solver here; .noise is not run in this deck
-.options klu
+* KLU takes a third of the time of the default solver here; .noise is not run in this deck.
+* Looser tolerances and 0.5 ns steps cut the CPU time by a third, and the code found is checked
+* against the .ac search in every run.
+.options klu reltol=3e-3 vntol=3u abstol=1e-11
 
 * 200 mVpp pilot from the 100 ohm source
 Vpilotp sp 0 sin(0 0.05 {pilot} 0 0 0)
@@ -54,7 +56,7 @@ Abridge_out [ ddone den_l daz_l dhalf_l dc6 dc5 dc4 dc3 dc2 dc1 dc0 ]
 set num_threads=1
 save v(done) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(dhalf) v(cmp) v(daz) v(den)
 stop when v(done) gt {threshold}
-tran 0.25n {stop}u 0 0.25n
+tran 0.5n {stop}u 0 0.5n
 let last = length(v(done)) - 1
 let finished = v(done)[last] gt {threshold}
 let code = 0
