@@ -4,7 +4,7 @@ Comparator residual offset after auto-zero
 .param per=27.7778n t0=20n
 .param taz={t0+7.5*per+0.5n}
 .param ta={t0+12*per} tb={t0+31*per}
-.param center=0 span=8m phase=90 clocked=1 enable=1 ibias=10u
+.param center=0 span=8m phase=90 clocked=1 enable=1 ibias=5u
 
 * supplies and controls
 Vdd vdd 0 {vdd}

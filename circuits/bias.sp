@@ -8,8 +8,8 @@ XM1 n n vss vss sg13_lv_nmos w=40u l=2u ng=4 ad=8p as=8p pd=42.8u ps=42.8u ; wid
 XM1C m m n vss sg13_lv_nmos w=20u l=0.5u ng=2 ad=4p as=4p pd=21.4u ps=21.4u ; sets the cascode gate
 XM2 d2 n s2 vss sg13_lv_nmos w=320u l=2u ng=32 ad=64p as=64p pd=342u ps=342u ; 8 x XM1
 XM2C p m d2 vss sg13_lv_nmos w=20u l=0.5u ng=2 ad=4p as=4p pd=21.4u ps=21.4u ; matches XM1C, holds XM2 drain near XM1 drain
-XR1 s2 vss vss rppd w=1u l=26.5u b=0 ; sets 10 uA at typical
-XM3 a3 p vdd vdd sg13_lv_pmos w=20u l=1u ng=2 ad=4p as=4p pd=21.4u ps=21.4u ; mirror unit, 0.5 uA/um
+XR1 s2 vss vss rppd w=1u l=48.5u b=0 ; sets 5 uA at typical
+XM3 a3 p vdd vdd sg13_lv_pmos w=20u l=1u ng=2 ad=4p as=4p pd=21.4u ps=21.4u ; mirror unit, 0.25 uA/um
 XM3C m vcp a3 vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=4p as=4p pd=21.4u ps=21.4u ; wide cascode for low saturation voltage
 XM4 a4 p vdd vdd sg13_lv_pmos w=20u l=1u ng=2 ad=4p as=4p pd=21.4u ps=21.4u ; matches XM3
 XM4C p vcp a4 vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=4p as=4p pd=21.4u ps=21.4u ; matches XM3C
@@ -17,14 +17,14 @@ XM4C p vcp a4 vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=4p as=4p pd=21.4u ps=21.4u ;
 * cascode bias
 * vcp sits one replica VSG plus the drop on XRS below vdd. The mirror devices then keep 0.15 V to
 * 0.23 V across them from the slow to the fast corner, enough for saturation with room for the cascode.
-XRS vdd a5 vss rppd w=1u l=70u b=0 ; about 0.18 V at 10 uA
+XRS vdd a5 vss rppd w=1u l=140u b=0 ; about 0.18 V at 5 uA
 XM5 vcp vcp a5 vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=4p as=4p pd=21.4u ps=21.4u ; replica of the cascodes
 XM6 d6 n vss vss sg13_lv_nmos w=40u l=2u ng=4 ad=8p as=8p pd=42.8u ps=42.8u ; copy of XM1
 XM6C vcp m d6 vss sg13_lv_nmos w=20u l=0.5u ng=2 ad=4p as=4p pd=21.4u ps=21.4u ; matches XM1C
 
 * outputs
-XMO0 o0 p vdd vdd sg13_lv_pmos w=20u l=1u ng=2 ad=4p as=4p pd=21.4u ps=21.4u ; matches XM3
-XMC0 iref vcp o0 vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=4p as=4p pd=21.4u ps=21.4u ; matches XM3C
+XMO0 o0 p vdd vdd sg13_lv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.7u ps=20.7u ; half of XM3, 2.5 uA to the DAC
+XMC0 iref vcp o0 vdd sg13_lv_pmos w=10u l=0.5u ad=3.4p as=3.4p pd=20.7u ps=20.7u ; half of XM3C
 XMO1 o1 p vdd vdd sg13_lv_pmos w=20u l=1u ng=2 ad=4p as=4p pd=21.4u ps=21.4u ; matches XM3
 XMC1 ib1 vcp o1 vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=4p as=4p pd=21.4u ps=21.4u ; matches XM3C
 XMO2 o2 p vdd vdd sg13_lv_pmos w=20u l=1u ng=2 ad=4p as=4p pd=21.4u ps=21.4u ; matches XM3

@@ -5,10 +5,10 @@
 XM1 vdd inp outp vss sg13_lv_nmos w=20u l=0.5u ng=4 ad=5.8p as=5.8p pd=22.4u ps=22.4u
 XM2 vdd inn outn vss sg13_lv_nmos w=20u l=0.5u ng=4 ad=5.8p as=5.8p pd=22.4u ps=22.4u
 
-* sinks, 1:10 from the bias block
+* sinks, 1:18 from the 5 uA bias output
 XMT0 ibias ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=2.6u ps=2.6u
-XMT1 outp ibias vss vss sg13_lv_nmos w=20u l=1u ng=4 ad=5.8p as=5.8p pd=22.4u ps=22.4u
-XMT2 outn ibias vss vss sg13_lv_nmos w=20u l=1u ng=4 ad=5.8p as=5.8p pd=22.4u ps=22.4u
+XMT1 outp ibias vss vss sg13_lv_nmos w=36u l=1u ng=18 ad=5.22p as=5.22p pd=41.4u ps=41.4u
+XMT2 outn ibias vss vss sg13_lv_nmos w=36u l=1u ng=18 ad=5.22p as=5.22p pd=41.4u ps=41.4u
 
 * wire
 CW1 outp vss 20f

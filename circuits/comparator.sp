@@ -2,11 +2,11 @@
 .subckt comparator vdd vss inp inn clk az en ibias cmp
 
 * bias
-XMB0 ibias nbias vss vss sg13_lv_nmos w=4u l=4u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u $ 10 uA diode, long L keeps it out of weak inversion
+XMB0 ibias nbias vss vss sg13_lv_nmos w=4u l=4u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u $ 5 uA diode, long L keeps it out of weak inversion
 XMB1 ibias en nbias vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ closes the diode, carries no DC
 XMB2 ibias en_b nbias vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ closes the diode, carries no DC
 XMB3 nbias en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ mirrors off when disabled
-XMB4 pbias nbias vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ one finger of the diode, 2.5 uA
+XMB4 pbias nbias vss vss sg13_lv_nmos w=2u l=4u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u $ two fingers of the diode, 2.5 uA
 XMB5 pbias pbias vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ one finger of the preamplifier tail
 XMB6 pbias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ tails off when disabled
 
