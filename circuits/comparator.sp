@@ -17,13 +17,21 @@ XMV0 vbot en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u p
 XCV0 vref vss cap_cmim w=20u l=20u $ 0.6 pF holds vref against switch charge
 CW0 vref vss 5f $ wire
 
-* lead network, 1 pF and 4 kOhm put the corner near 45 MHz
-XCHP ap inp cap_cmim w=25.8u l=25.8u $ bottom plate on the driven side
-XCHN an inn cap_cmim w=25.8u l=25.8u $ bottom plate on the driven side
-XRHP ap vref vss rppd w=0.5u l=7.7u b=0 $ 4 kOhm: 51 deg of lead at 36 MHz, which the preamplifier and the signal path take back to zero at the notch
-XRHN an vref vss rppd w=0.5u l=7.7u b=0 $ 4 kOhm, as XRHP
+* lead network
+* The zero of XR1 and XC1 leads by more as R*C rises, as the lag of the preamplifier's rppd load
+* does, so the net phase holds over corners. XCB only blocks the DC level of the buffer.
+XCBP bp inp cap_cmim w=68u l=68u $ 7 pF, high-pass near 3 MHz with XR1 and XR2
+XCBN bn inn cap_cmim w=68u l=68u $ 7 pF, as XCBP
+XR1P bp ap vss rppd w=0.5u l=9.4u b=0 $ 4.9 kOhm, zero near 33 MHz with XC1P
+XR1N bn an vss rppd w=0.5u l=9.4u b=0 $ as XR1P
+XC1P bp ap cap_cmim w=25.8u l=25.8u $ 1 pF, well above the gate load
+XC1N bn an cap_cmim w=25.8u l=25.8u $ as XC1P
+XR2P ap vref vss rppd w=0.5u l=4.2u b=0 $ 2.2 kOhm, pole near 90 MHz
+XR2N an vref vss rppd w=0.5u l=4.2u b=0 $ as XR2P
 CW1 ap vss 4f $ wire
 CW2 an vss 4f $ wire
+CW17 bp vss 6f $ wire
+CW18 bn vss 6f $ wire
 
 * input switches
 * During auto-zero the preamplifier gates sit on vref and the lead network
@@ -45,8 +53,8 @@ XMPA op gp ptail ptail sg13_lv_pmos w=16u l=0.25u ng=4 ad=2.72p as=4.08p pd=17.4
 XMPB on gn ptail ptail sg13_lv_pmos w=16u l=0.25u ng=4 ad=2.72p as=4.08p pd=17.4u ps=26u $ moderate inversion, gm against drain load
 XMLA op ocm vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ long L, high output resistance
 XMLB on ocm vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ long L, high output resistance
-XRLA op ocm vss rhigh w=0.5u l=75u b=0 $ 220 kOhm senses the output level, rhigh for a small load
-XRLB on ocm vss rhigh w=0.5u l=75u b=0 $ 220 kOhm senses the output level, rhigh for a small load
+XRLA op ocm vss rppd w=0.5u l=57.7u b=0 $ 30 kOhm sets the gain, so the output pole follows rppd rather than ro
+XRLB on ocm vss rppd w=0.5u l=57.7u b=0 $ as XRLA
 CW5 op vss 4f $ wire and storage bottom plate
 CW6 on vss 4f $ wire and storage bottom plate
 
