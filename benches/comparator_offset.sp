@@ -59,40 +59,38 @@ echo "path_phase_deg = $&path_deg"
 set pin_gain = "$&pin_gain"
 set align = "$&align"
 
-* Two trials, coarse over 8 mV and then fine over 0.8 mV around the first
-* estimate. The sine is phased to peak at the latch on each decision edge
-* and its amplitude ramps over edges 13 to 32, so the count of low decisions
-* gives the trip amplitude. The offset is that amplitude at the pins, and
-* cmp = 1 above it.
+* Bisection on the amplitude at the source, one trial of 32 cycles each, with
+* the sine phased to peak at the latch on each edge. Only the 32nd decision is
+* read, as in the search, because the latch keeps some memory of the decisions
+* before it. cmp = 1 above the trip amplitude.
 alterparam phase = $align
 alterparam clocked = 1
-set trip = 0
-set valid = 1
-foreach span 8e-3 0.8e-3
-  alterparam center = $trip
-  alterparam span = $span
+alterparam span = 0
+set low = -4e-3
+set high = 4e-3
+repeat 8
+  let middle = ($low + $high)/2
+  set middle = "$&middle"
+  alterparam center = $middle
   reset
   tran 50p 900n
   let half = mean(v(vdd))/2
-  let zeros = 0
-  let k = 12
-  while k < 32
-    let tk = 20n + (k+0.5)*27.7778n
-    let window = (time gt tk-1n)*(time lt tk+1n)
-    let decision = mean(window*v(cmp))/mean(window)
-    if decision < half
-      let zeros = zeros + 1
-    end
-    let k = k + 1
+  let window = (time gt 894n)*(time lt 896n)
+  let decision = mean(window*v(cmp))/mean(window)
+  if decision > half
+    set high = $middle
+  else
+    set low = $middle
   end
-  if zeros = 0
-    set valid = 0
-  end
-  if zeros = 20
-    set valid = 0
-  end
-  let trip = $trip - $span/2 + (zeros-0.5)*$span/19
-  set trip = "$&trip"
+end
+let trip = ($low + $high)/2
+set trip = "$&trip"
+set valid = 1
+if $low < -3.9e-3
+  set valid = 0
+end
+if $high > 3.9e-3
+  set valid = 0
 end
 
 * supply current over the last trial, from the charge drawn
@@ -117,7 +115,7 @@ if $valid = 1
   let offset = $trip*$pin_gain*1000
   echo "offset_mv = $&offset"
 else
-  echo "trip point outside the coarse ramp"
+  echo "trip point outside the search range"
 end
 echo "idd_ua = $idd"
 echo "idd_off_ua = $&idd_off"

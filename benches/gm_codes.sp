@@ -3,8 +3,10 @@
 
 Vdd vdd 0 {vdd}
 XBIAS vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 bias
-XDAC vdd 0 b0 b1 b2 b3 b4 b5 b6 half iref itail1 itail2 ineg1 ineg2 iin dac
-XCELL vdd 0 inp inn outp outn itail1 ineg1 ib1 gm_cell
+Vdac vdd vdac 0
+XDAC vdac 0 b0 b1 b2 b3 b4 b5 b6 half iref itail1 itail2 ineg1 ineg2 iin dac
+Vtail itail1 celltail 0
+XCELL vdd 0 inp inn outp outn celltail ineg1 ib1 gm_cell
 
 * loads for the outputs that this bench does not use
 XL1 itail2 itail2 0 0 sg13_lv_nmos w=20u l=0.5u ng=4 ad=5.8p as=5.8p pd=22.4u ps=22.4u
@@ -37,6 +39,9 @@ Vhalf half 0 {vdd*half}
 set num_threads=1
 let code = 0
 let gm = vector(128)
+let tailcurrent = vector(3)
+let daccurrent = vector(3)
+let k = 0
 dowhile code < 128
   alterparam code = $&code
   reset
@@ -60,5 +65,21 @@ echo "gm_low_pct = $&low"
 echo "gm_high_pct = $&high"
 echo "step_max_pct = $&stepmax"
 echo "step_min_pct = $&stepmin"
+
+* tail current and DAC supply at codes 0, 64 and 127
+foreach point 0 64 127
+  alterparam code = $point
+  reset
+  op
+  let tailcurrent[k] = i(vtail)
+  let daccurrent[k] = i(vdac)
+  let k = k + 1
+end
+let tail64 = tailcurrent[1] * 1e6
+let dac64 = daccurrent[1] * 1e6
+let exponent = ln(gm[127] / gm[0]) / ln(tailcurrent[2] / tailcurrent[0])
+echo "itail_64_ua = $&tail64"
+echo "dac_supply_64_ua = $&dac64"
+echo "gm_exponent = $&exponent"
 .endc
 .end

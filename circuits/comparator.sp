@@ -22,12 +22,12 @@ CW0 vref vss 5f $ wire
 * does, so the net phase holds over corners. XCB only blocks the DC level of the buffer.
 XCBP bp inp cap_cmim w=68u l=68u $ 7 pF, high-pass near 3 MHz with XR1 and XR2
 XCBN bn inn cap_cmim w=68u l=68u $ 7 pF, as XCBP
-XR1P bp ap vss rppd w=0.5u l=9.4u b=0 $ 4.9 kOhm, zero near 33 MHz with XC1P
-XR1N bn an vss rppd w=0.5u l=9.4u b=0 $ as XR1P
+XR1P bp ap vss rppd w=0.5u l=12.2u b=0 $ 6.3 kOhm, zero near 25 MHz with XC1P
+XR1N bn an vss rppd w=0.5u l=12.2u b=0 $ as XR1P
 XC1P bp ap cap_cmim w=25.8u l=25.8u $ 1 pF, well above the gate load
 XC1N bn an cap_cmim w=25.8u l=25.8u $ as XC1P
-XR2P ap vref vss rppd w=0.5u l=4.2u b=0 $ 2.2 kOhm, pole near 90 MHz
-XR2N an vref vss rppd w=0.5u l=4.2u b=0 $ as XR2P
+XR2P ap vref vss rppd w=1u l=4.4u b=0 $ 1.15 kOhm, pole near 150 MHz
+XR2N an vref vss rppd w=1u l=4.4u b=0 $ as XR2P
 CW1 ap vss 4f $ wire
 CW2 an vss 4f $ wire
 CW17 bp vss 6f $ wire
@@ -47,16 +47,29 @@ XSS7 gn az_db vref vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.6
 CW3 gp vss 3f $ wire
 CW4 gn vss 3f $ wire
 
-* preamplifier
-XMT ptail pbias vdd vdd sg13_lv_pmos w=18u l=0.5u ng=18 ad=3.06p as=3.4p pd=24.1u ps=26.8u $ 45 uA, 1 um fingers like the diode
-XMPA op gp ptail ptail sg13_lv_pmos w=16u l=0.25u ng=4 ad=2.72p as=4.08p pd=17.4u ps=26u $ moderate inversion, gm against drain load
-XMPB on gn ptail ptail sg13_lv_pmos w=16u l=0.25u ng=4 ad=2.72p as=4.08p pd=17.4u ps=26u $ moderate inversion, gm against drain load
-XMLA op ocm vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ long L, high output resistance
-XMLB on ocm vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ long L, high output resistance
-XRLA op ocm vss rppd w=0.5u l=57.7u b=0 $ 30 kOhm sets the gain, so the output pole follows rppd rather than ro
-XRLB on ocm vss rppd w=0.5u l=57.7u b=0 $ as XRLA
-CW5 op vss 4f $ wire and storage bottom plate
-CW6 on vss 4f $ wire and storage bottom plate
+* preamplifier, first stage
+XMT1 ptail1 pbias vdd vdd sg13_lv_pmos w=8u l=0.5u ng=8 ad=1.36p as=1.7p pd=10.7u ps=13.4u $ 20 uA, 1 um fingers like the diode
+XMPA fp gp ptail1 ptail1 sg13_lv_pmos w=16u l=0.25u ng=4 ad=2.72p as=4.08p pd=17.4u ps=26u $ near weak inversion for gm per current
+XMPB fn gn ptail1 ptail1 sg13_lv_pmos w=16u l=0.25u ng=4 ad=2.72p as=4.08p pd=17.4u ps=26u $ as XMPA
+XMLA fp ocm1 vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=9.36u ps=18.7u $ wide, so the second stage's gates sit low
+XMLB fn ocm1 vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=9.36u ps=18.7u $ as XMLA
+XRLA fp ocm1 vss rppd w=0.5u l=77u b=0 $ 40 kOhm sets the gain, so the output pole follows rppd rather than ro
+XRLB fn ocm1 vss rppd w=0.5u l=77u b=0 $ as XRLA
+CW5 fp vss 3f $ wire
+CW6 fn vss 3f $ wire
+
+* preamplifier, second stage
+* The stages are crossed so that on-op keeps the sign of gp-gn, and are coupled at DC because
+* a floating interstage node has no level in the .ac trim search. The output storage takes both offsets.
+XMT2 ptail2 pbias vdd vdd sg13_lv_pmos w=10u l=0.5u ng=10 ad=1.7p as=2.04p pd=13.4u ps=16.1u $ 25 uA
+XMQA on fp ptail2 ptail2 sg13_lv_pmos w=8u l=0.25u ng=2 ad=1.36p as=2.72p pd=9.36u ps=18.7u $ small gate load on the first stage
+XMQB op fn ptail2 ptail2 sg13_lv_pmos w=8u l=0.25u ng=2 ad=1.36p as=2.72p pd=9.36u ps=18.7u $ as XMQA
+XMLC op ocm vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ long L, high output resistance
+XMLD on ocm vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ long L, high output resistance
+XRLC op ocm vss rppd w=0.5u l=38.5u b=0 $ 20 kOhm against the storage and latch load
+XRLD on ocm vss rppd w=0.5u l=38.5u b=0 $ as XRLC
+CW7 op vss 4f $ wire and storage bottom plate
+CW8 on vss 4f $ wire and storage bottom plate
 
 * offset storage
 XCOA lp op cap_cmim w=16.3u l=16.3u $ 0.4 pF, six times the hold node
@@ -65,8 +78,8 @@ XSR0 lp sref vref vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68
 XSR1 lp sref_b vref vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ balances the NMOS charge
 XSR2 ln sref vref vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small charge on the stored level
 XSR3 ln sref_b vref vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ balances the NMOS charge
-CW7 lp vss 3f $ wire
-CW8 ln vss 3f $ wire
+CW21 lp vss 3f $ wire
+CW22 ln vss 3f $ wire
 
 * track and hold
 * The latch kick must not reach the storage nodes, because the preamplifier
