@@ -2,15 +2,15 @@
 .subckt dac vdd vss b0 b1 b2 b3 b4 b5 b6 half iref itail1 itail2 ineg1 ineg2 iin
 
 * reference
-* A unit cell is 1u/10u and carries iref/80, 31 nA at 2.5 uA. The stacked diode at iref biases every
+* A unit cell is 1u/10u and carries iref/76, 33 nA at 2.5 uA. The stacked diode at iref biases every
 * cell cascode, because even at L=10u the unit cells change their current by about 30 %/V.
-XMR n n vss vss sg13_lv_nmos w=80u l=10u ng=80 ad=8p as=8p pd=96u ps=96u ; 80 unit cells
-XMRC iref iref n vss sg13_lv_nmos w=80u l=0.5u ng=20 ad=8p as=8p pd=84u ps=84u ; cascode unit 1u/0.5u per cell
+XMR n n vss vss sg13_lv_nmos w=76u l=10u ng=76 ad=7.6p as=7.6p pd=91.2u ps=91.2u ; 76 unit cells
+XMRC iref iref n vss sg13_lv_nmos w=76u l=0.5u ng=19 ad=8p as=8p pd=84u ps=84u ; cascode unit 1u/0.5u per cell
 
 * cascode bias
 XRS vdd a5 vss rhigh w=0.5u l=74u b=0 ; about 0.2 V at 1 uA across the PMOS mirror devices
-XMB db n vss vss sg13_lv_nmos w=32u l=10u ng=32 ad=3.2p as=3.2p pd=38.4u ps=38.4u ; 32 unit cells, 1 uA
-XMBC vcp iref db vss sg13_lv_nmos w=32u l=0.5u ng=8 ad=3.2p as=3.2p pd=33.6u ps=33.6u ; cascode units
+XMB db n vss vss sg13_lv_nmos w=30u l=10u ng=30 ad=3p as=3p pd=36u ps=36u ; 30 unit cells, 1 uA
+XMBC vcp iref db vss sg13_lv_nmos w=30u l=0.5u ng=7 ad=3.429p as=3.429p pd=35.89u ps=35.89u ; cascode units
 XMV vcp vcp a5 vdd sg13_lv_pmos w=1.5u l=0.5u ad=0.51p as=0.51p pd=3.68u ps=3.68u ; replica of one cascode unit at the same density
 
 * bit inverters, true and inverted switch drive
@@ -47,11 +47,11 @@ XNhalfP halfn half vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u 
 XThalfN halft halfn vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; minimum
 XThalfP halft halfn vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; minimum
 
-* base, 108 units, always steered to the core
+* base, 100 units, always steered to the core
 * The base count alone sets the span and the first step. With the cells' gm going as I^a, the
-* span is (1+127/108)^a and the step at code 0 is a/108. To re-centre, change this count only.
-XUB ub n vss vss sg13_lv_nmos w=108u l=10u ng=108 ad=10.8p as=10.8p pd=129.6u ps=129.6u ; unit cells, long L for matching
-XCB xb iref ub vss sg13_lv_nmos w=108u l=0.5u ng=27 ad=11.2p as=11.2p pd=117.6u ps=117.6u ; cascode units
+* span is (1+127/100)^a and the step at code 0 is a/100. To re-centre, change this count only.
+XUB ub n vss vss sg13_lv_nmos w=100u l=10u ng=100 ad=10p as=10p pd=120u ps=120u ; unit cells, long L for matching
+XCB xb iref ub vss sg13_lv_nmos w=100u l=0.5u ng=25 ad=10.4p as=10.4p pd=109.2u ps=109.2u ; cascode units
 XSB g vdd xb vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; always on, keeps the cell drains alike
 
 * binary cells, steered to the core or dumped to vdd
