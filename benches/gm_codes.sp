@@ -1,4 +1,5 @@
 * gm_codes: the gyrator cell's transconductance at every DAC code
+.include circuits/gm_cell.sp
 .param code=64 half=0
 
 Vdd vdd 0 {vdd}
