@@ -6,15 +6,25 @@
 Vs sp sn dc 0 ac 0
 Itank xdut.tn xdut.tp dc 0 ac 1
 
+* Every operating point falls back to gmin stepping, so it starts there.
+.options klu noopiter
+
 .control
 set num_threads=1
 set wr_singlescale
 set appendwrite
 let code = 0
 dowhile code < 128
-  alterparam code = $&code
-  reset
-  ac lin 734 20e6 75e6
+* code pins set through the drivers' gains, which needs no reset
+  let bit = 0
+  let rest = code
+  dowhile bit < 7
+    let level = rest - 2 * floor(rest / 2)
+    let rest = floor(rest / 2)
+    alter e$&bit gain = $&level
+    let bit = bit + 1
+  end
+  ac lin 56 20e6 75e6
   let z = v(xdut.tp) - v(xdut.tn)
   let zr = real(z)
   let zi = imag(z)

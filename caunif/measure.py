@@ -81,26 +81,38 @@ def phase_margin_deg(freqs, loop):
 
 
 def q_factor(freqs, impedance):
-    """Q of a resonance from its impedance: peak over the half-power width.
+    """Q of a parallel resonance from its impedance, as w0 (dB/dw) / 2G at the resonance.
 
-    The sign is that of the real part at the peak, so a resonance whose poles lie in the right
-    half plane, which shows a negative resistance there, gives a negative Q.
+    The admittance G + jB is taken from the impedance, the resonance is where B rises through
+    zero, and G and the slope of B come from a parabola through the three points nearest it, so a
+    sweep of 1 MHz steps is enough. A resonance whose poles lie in the right half plane shows a
+    negative G there and gives a negative Q.
     """
     freqs, impedance = _sweep(freqs, np.asarray(impedance, dtype=complex))
-    magnitude = np.abs(impedance)
-    k = int(np.argmax(magnitude))
-    if k in (0, len(freqs) - 1):
-        raise ValueError("the peak lies at an end of the sweep")
-    half = magnitude[k] / math.sqrt(2)
-    low = np.nonzero(magnitude[:k] <= half)[0]
-    high = np.nonzero(magnitude[k:] <= half)[0]
-    if len(low) == 0 or len(high) == 0:
-        raise ValueError("the half-power points lie outside the sweep")
-    i, j = int(low[-1]), k + int(high[0])
-    f_low = np.interp(half, [magnitude[i], magnitude[i + 1]], [freqs[i], freqs[i + 1]])
-    f_high = np.interp(half, [magnitude[j], magnitude[j - 1]], [freqs[j], freqs[j - 1]])
-    q = freqs[k] / (f_high - f_low)
-    return float(math.copysign(q, impedance[k].real))
+    if np.any(impedance == 0):
+        raise ValueError("the impedance is zero at a point of the sweep")
+    admittance = 1 / impedance
+    susceptance = admittance.imag
+    rising = np.nonzero((susceptance[:-1] < 0) & (susceptance[1:] >= 0))[0]
+    if len(rising) == 0:
+        raise ValueError("the resonance lies outside the sweep")
+    # the crossing nearest the largest impedance
+    k = int(rising[np.argmin(np.abs(rising - np.argmax(np.abs(impedance))))])
+    k = min(max(k, 1), len(freqs) - 2)
+    window = slice(k - 1, k + 2)
+    scale = freqs[k]
+    x = freqs[window] / scale - 1
+    slope_fit = np.polyfit(x, susceptance[window], 2)
+    roots = [r.real for r in np.roots(slope_fit) if abs(r.imag) < 1e-12 and x[0] <= r.real <= x[2]]
+    if len(roots) != 1:
+        raise ValueError("the susceptance does not cross zero once near the resonance")
+    resonance = roots[0]
+    conductance = np.polyval(np.polyfit(x, admittance.real[window], 2), resonance)
+    slope = np.polyval(np.polyder(slope_fit), resonance) / scale
+    if conductance == 0:
+        raise ValueError("the resonance has no loss")
+    w0 = scale * (1 + resonance)
+    return float(w0 * slope / (2 * conductance))
 
 
 def tone_amplitudes(times, values, frequencies, window):

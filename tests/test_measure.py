@@ -120,8 +120,22 @@ def test_q_is_negative_for_right_half_plane_poles():
     assert measure.q_factor(freqs, resonator(freqs, 40e6, -50)) == pytest.approx(-50, rel=0.01)
 
 
-def test_q_needs_its_half_power_points():
-    freqs = np.linspace(39.9e6, 40.1e6, 21)
+def test_q_from_a_coarse_sweep():
+    freqs = np.linspace(20e6, 75e6, 56)
+    assert measure.q_factor(freqs, resonator(freqs, 37.3e6, 45)) == pytest.approx(45, rel=0.01)
+    assert measure.q_factor(freqs, resonator(freqs, 40.6e6, 20)) == pytest.approx(20, rel=0.01)
+
+
+def test_q_of_a_loss_that_grows_with_frequency():
+    freqs = np.linspace(20e6, 75e6, 56)
+    w0 = 2 * np.pi * 40e6
+    s = 2j * np.pi * freqs
+    admittance = s + w0 / 45 * (freqs / 40e6) ** 2 + w0**2 / s
+    assert measure.q_factor(freqs, 1 / admittance) == pytest.approx(45, rel=0.01)
+
+
+def test_q_needs_its_resonance_in_the_sweep():
+    freqs = np.linspace(41e6, 42e6, 21)
     with pytest.raises(ValueError):
         measure.q_factor(freqs, resonator(freqs, 40e6, 20))
 

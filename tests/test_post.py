@@ -5,7 +5,7 @@ from caunif import post
 
 
 def resonator_rows(code, q, f0=40e6):
-    freqs = np.linspace(20e6, 75e6, 734)
+    freqs = np.linspace(20e6, 75e6, 56)
     s = 2j * np.pi * freqs
     w0 = 2 * np.pi * f0
     z = s / (s**2 + s * w0 / q + w0**2)
