@@ -13,9 +13,8 @@ Vs sp sn dc 0 ac 1 sin(0 0.1 36e6 0 0 0)
 * Near the notch the output phase turns by about 2Q radians per unit of relative frequency, so the
 * phase that the transient loses against .ac, over the .ac slope, is the notch shift.
 .control
-alterparam half = 0
-alterparam enable = 1
-reset
+alter ehalf gain = 0
+alter een gain = 1
 ac lin 3 35.9e6 36.1e6
 let h = (v(outp) - v(outn)) / (v(sp) - v(sn))
 let phase_ac = cph(h)[1]
