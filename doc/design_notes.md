@@ -61,3 +61,11 @@ C3 blocks DC, so the differential level at X is set by R_X alone, and the first 
 ## Start-up bench too slow for CI
 
 The first whole-filter start-up bench ran two supply ramps for 10 us each with gear integration, reltol 1e-4 and 1 ns steps, and had not finished after 17 CPU minutes at tt. Each run now lasts 5.5 us past the point where the supply reaches 90 %, so a loop that never settles still reads above the 5 us limit, and it runs with KLU, default tolerances and 2 ns steps. Both ramps take 4.8 CPU minutes at tt. The code and control pins were also driven at the full supply while the supply itself ramped from zero. They now follow the supply through voltage-controlled sources in the bench.
+
+## Q bench ruled by its operating points
+
+The `q` bench stepped the code with `alterparam` and `reset`, and each of the 128 codes then spent about 5 s of its 5.5 s in the operating point, which always fell back to gmin stepping. A full run at tt took about 11 CPU minutes, and the 734-point sweep made almost no difference. The code pins are now set by altering the gains of their drivers, which needs no reset, and `.options noopiter` starts each operating point with gmin stepping. Four codes then take 12 s instead of 24 s, with the same impedance to every printed digit. The same change in the trim search of `ac`, `noise`, `im3`, `power` and `compression` roughly halves each search.
+
+## Q from the half-power width jumped between codes
+
+With 734 points from 20 to 75 MHz, the half-power width of the impedance at T gave Q of 73.1 at code 0 and 61.1 at code 1 on the extracted core at tt, because the width was read off a coarse grid and the response is lopsided, with the loss through C3 growing with frequency. Q is now taken from the admittance at resonance, as w0 (dB/dw) / 2G, with G and the slope fitted through the three points around the zero of the susceptance. It gives 53.6 and 53.5 for the same codes from a sweep of 1 MHz steps, and the tests hold it to 1% on resonators of known Q, with and without a loss that grows with frequency.
