@@ -33,5 +33,5 @@ pending:
 test: pytest signoff pending
 
 # once, outside CI: the crossings of the ranges; misses are recorded in doc/crossings.md, not fatal
-crossings: rtl
+crossings: rtl layout
 	-$(SIGNOFF) run crossings/crossings.toml -v
