@@ -3,13 +3,13 @@
 Vdd vdd 0 {vdd}
 XDUT vdd 0 xp xn tp tn itail1 itail2 ineg1 ineg2 icm1 icm2 gyrator
 
-* DAC and bias currents at code 64, typical, from the top level's operating point
-Itail1 vdd itail1 26.6u
-Itail2 vdd itail2 26.6u
-Ineg1 vdd ineg1 2.74u
-Ineg2 vdd ineg2 2.74u
-Icm1 vdd icm1 9.94u
-Icm2 vdd icm2 9.94u
+* the DAC's tail and negative-conductance outputs and the bias block's icm at code 64, typical
+Itail1 vdd itail1 27.3u
+Itail2 vdd itail2 27.3u
+Ineg1 vdd ineg1 2.7u
+Ineg2 vdd ineg2 2.7u
+Icm1 vdd icm1 5u
+Icm2 vdd icm2 5u
 
 * node X held where gm_input's CMFB puts it; its loss is left out
 Vxp xp 0 0.75

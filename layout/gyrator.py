@@ -25,91 +25,24 @@ ITF = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/parasitics/itf/sg13g2
 SHEET = {name: float(re.search(rf"CONDUCTOR\s+{layer}\s*{{[^}}]*RPSQ=([0-9.]+)", ITF.read_text())[1])
          for name, layer in (("m4", "Metal4"), ("m5", "Metal5"), ("tm1", "TopMetal1"), ("tm2", "TopMetal2"))}
 
-# gm_cell rows, bottom to top: kind, unit order, and for each letter the device, its drain, gate and
-# source, and the unit it is split into (w, l, ng). A "d" is a dummy of the row's first unit, tied
-# off. Matched devices are split into equal units in common-centroid order.
+# gm_cell rows, bottom to top: kind, fingers per unit, and the devices of circuits/gm_cell.sp in the
+# row. Sizes and nets come from the netlist. A matched pair (the first two devices, equal in size) is
+# interleaved in common-centroid order with the others in the middle; a large single device is split
+# around the others. Every row gets a dummy at each end. Devices missing here get rows of their own.
 CELL_ROWS = [
-    ("nmos", "d" + "B" * 11 + "XTYb" + "B" * 11 + "d", {
-        "B": ("XMT1", "stail", "itail", "vss", (16, 0.5, 4)),
-        "b": ("XMT1", "stail", "itail", "vss", (4, 0.5, 1)),
-        "T": ("XMT0", "itail", "itail", "vss", (8, 0.5, 2)),
-        "X": ("XMT2", "saux", "itail", "vss", (12, 0.5, 3)),
-        "Y": ("XMT3", "sloss", "itail", "vss", (4, 0.5, 1)),
-    }),
-    ("nmos", "dABBAABBAd", {
-        "A": ("XM1", "d1", "inp", "stail", (16, 0.5, 2)),
-        "B": ("XM2", "d2", "inn", "stail", (16, 0.5, 2)),
-    }),
-    ("nmos", "dABBAABd", {
-        "A": ("XMX1", "d2", "inp", "saux", (20, 0.3, 3)),
-        "B": ("XMX2", "d1", "inn", "saux", (20, 0.3, 3)),
-    }),
-    ("nmos", "dABBAABBAd", {
-        "A": ("XM3", "outn", "vcasc", "d1", (14, 0.3, 2)),
-        "B": ("XM4", "outp", "vcasc", "d2", (14, 0.3, 2)),
-    }),
-    ("nmos", "dABd", {
-        "A": ("XML1", "outp", "outp", "sloss", (1, 0.5, 1)),
-        "B": ("XML2", "outn", "outn", "sloss", (1, 0.5, 1)),
-    }),
-    ("nmos", "dABd", {
-        "A": ("XMN2", "outn", "outp", "sneg", (1, 2, 1)),
-        "B": ("XMN3", "outp", "outn", "sneg", (1, 2, 1)),
-    }),
-    ("nmos", "dABd", {
-        "A": ("XMN0", "ineg", "ineg", "vss", (1, 4, 1)),
-        "B": ("XMN1", "sneg", "ineg", "vss", (2, 4, 1)),
-    }),
-    ("nmos", "dABCDEFd", {
-        "A": ("XMI0", "icm", "icm", "vss", (1, 1, 1)),
-        "B": ("XMI1", "lad", "icm", "vss", (1, 1, 1)),
-        "C": ("XMI4", "vcp", "icm", "vss", (1, 1, 1)),
-        "D": ("XMR0", "rbot", "rbot", "vss", (0.5, 0.5, 1)),
-        "E": ("XMT4", "pref", "itail", "vss", (2.5, 0.5, 1)),
-        "F": ("XMA0", "ctail", "itail", "vss", (2, 0.5, 1)),
-    }),
-    ("nmos", "dABd", {
-        "A": ("XMA1", "pa", "vcm", "ctail", (2, 0.5, 1)),
-        "B": ("XMA2", "pc", "vref", "ctail", (2, 0.5, 1)),
-    }),
-    ("pmos", "dBCCBBTCCBCBd", {
-        "B": ("XMP1", "un", "pref", "vdd", (50, 0.5, 10)),
-        "C": ("XMP2", "up", "pref", "vdd", (50, 0.5, 10)),
-        "T": ("XMP0", "pref", "pref", "vdd", (5, 0.5, 1)),
-    }),
-    ("pmos", "d" + "ABBAABBAABBAABBAAB" + "d", {
-        "A": ("XMC1", "outn", "vcp", "un", (40, 0.5, 8)),
-        "B": ("XMC2", "outp", "vcp", "up", (40, 0.5, 8)),
-    }),
-    ("pmos", "dABBAABBAABd", {
-        "A": ("XMA5", "un", "pc", "vdd", (50, 0.5, 10)),
-        "B": ("XMA6", "up", "pc", "vdd", (50, 0.5, 10)),
-    }),
-    ("pmos", "dABCDEd", {
-        "A": ("XMA3", "pa", "pa", "vdd", (5, 0.5, 1)),
-        "B": ("XMA4", "pc", "pc", "vdd", (5, 0.5, 1)),
-        "C": ("XMI2", "lad", "lad", "vdd", (20, 1, 2)),
-        "D": ("XMI3", "vcasc", "lad", "vdd", (20, 1, 2)),
-        "E": ("XMCR", "vcp", "vcp", "acp", (3, 0.5, 1)),
-    }),
-]
-
-# device, model, bottom net, top net, w, l
-CELL_RESISTORS = [
-    ("XRS", "rppd", "vdd", "acp", 0.5, 88),
-    ("XR1", "rppd", "rbot", "vref", 0.5, 92),
-    ("XR2", "rppd", "vcasc", "vref", 0.5, 77),
-    ("XRC1", "rhigh", "outp", "vcm", 0.5, 200),
-    ("XRC2", "rhigh", "outn", "vcm", 0.5, 200),
-]
-
-# device, top plate, bottom plate, side
-CELL_CAPS = [
-    ("XCB1", "vcasc", "vss", 36),
-    ("XCB2", "vref", "vss", 25.8),
-    ("XCB3", "vcp", "vdd", 25.8),
-    ("XCF1", "outp", "vcm", 8.2),
-    ("XCF2", "outn", "vcm", 8.2),
+    ("nmos", 4, ["XMT1", "XMT0", "XMT2", "XMT3"]),
+    ("nmos", 2, ["XM1", "XM2"]),
+    ("nmos", 3, ["XMX1", "XMX2"]),
+    ("nmos", 2, ["XM3", "XM4"]),
+    ("nmos", 1, ["XML1", "XML2"]),
+    ("nmos", 1, ["XMN2", "XMN3"]),
+    ("nmos", 1, ["XMN0", "XMN1"]),
+    ("nmos", 1, ["XMI0", "XMI1", "XMI4", "XMR0", "XMT4", "XMA0"]),
+    ("nmos", 1, ["XMA1", "XMA2"]),
+    ("pmos", 10, ["XMP1", "XMP2", "XMP0"]),
+    ("pmos", 8, ["XMC1", "XMC2"]),
+    ("pmos", 10, ["XMA5", "XMA6"]),
+    ("pmos", 2, ["XMA3", "XMA4", "XMI2", "XMI3", "XMCR"]),
 ]
 
 # Channel columns, left to right. Quiet bias and supply columns separate the ports, and each half of
@@ -148,6 +81,36 @@ def subckt_ports(path, name):
         if words[:2] == [".subckt", name]:
             return words[2:]
     raise SystemExit(f"{path}: no .subckt {name}")
+
+
+def micro(value):
+    scale = {"u": 1.0, "n": 1e-3, "p": 1e-6}
+    return float(value[:-1]) * scale[value[-1]] if value[-1] in scale else float(value) * 1e6
+
+
+def cell_devices():
+    """Transistors, resistors and capacitors of gm_cell, in netlist order."""
+    mos, resistors, caps = {}, [], []
+    inside = False
+    for line in (ROOT / "circuits/gm_cell.sp").read_text().splitlines():
+        words = line.split(";")[0].split()
+        if words[:2] == [".subckt", "gm_cell"]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        if not inside or not words or words[0][:1] not in "Xx":
+            continue
+        params = dict(w.split("=", 1) for w in words if "=" in w)
+        nets = [w for w in words[1:] if "=" not in w]
+        model = nets.pop()
+        if "mos" in model:
+            kind = "pmos" if "pmos" in model else "nmos"
+            mos[words[0]] = (kind, *nets[:3], micro(params["w"]), micro(params["l"]), int(params.get("ng", 1)))
+        elif model == "cap_cmim":
+            caps.append((words[0], nets[0], nets[1], micro(params["w"])))
+        else:
+            resistors.append((words[0], model, nets[0], nets[1], micro(params["w"]), micro(params["l"])))
+    return mos, resistors, caps
 
 
 def gyrator_netlist():
@@ -258,34 +221,93 @@ def track_order(nets, order):
     return tracks + [None] * bool(tracks and others) + others
 
 
-def cell_nets(ports):
+def cell_nets(ports, rows, resistors, caps):
     nets = list(ports)
-    for _, _, legend in CELL_ROWS:
-        for _, *terminals, _ in legend.values():
+    for _, units in rows:
+        for *terminals, _ in units:
             nets += terminals
-    for _, _, low, high, _, _ in CELL_RESISTORS:
+    for _, _, low, high, _, _ in resistors:
         nets += [low, high]
-    for _, top, bottom, _ in CELL_CAPS:
+    for _, top, bottom, _ in caps:
         nets += [top, bottom]
     order = [n for n in COLUMN_ORDER if n in nets]
     return order + [n for n in dict.fromkeys(nets) if n not in order]
 
 
-def row_units(kind, pattern, legend):
-    tie = "vss" if kind == "nmos" else "vdd"
-    first = next(iter(legend.values()))
-    return [(tie, tie, tie, first[4]) if letter == "d" else legend[letter][1:] for letter in pattern]
+def split(device, fingers):
+    """A device cut into units of so many fingers, the rest in a last, smaller unit."""
+    _, drain, gate, source, w, l, ng = device
+    finger = w / ng
+    units = [(drain, gate, source, (finger * fingers, l, fingers))] * (ng // fingers)
+    if ng % fingers:
+        units.append((drain, gate, source, (finger * (ng % fingers), l, ng % fingers)))
+    return units
 
 
-def row_width(kit, kind, pattern, legend):
-    return sum(kit.mos(kind, *size)[4] + GAP for *_, size in row_units(kind, pattern, legend)) - GAP
+def interleave(count, middle):
+    """Common-centroid order of two devices with count units each around middle units: the order
+    whose centroids lie closest together, then with the shortest runs. Returns True for the first."""
+    slots = [i for i in range(2 * count + middle) if not count <= i < count + middle]
+    centre = (2 * count + middle - 1) / 2
+    if count > 11:
+        return [i % 4 in (0, 3) for i in range(2 * count)]
+    best = None
+    for first in itertools.combinations(range(2 * count), count):
+        chosen = set(first)
+        moment = abs(sum(slots[i] - centre for i in chosen) - sum(slots[i] - centre for i in range(2 * count) if i not in chosen))
+        order = [i in chosen for i in range(2 * count)]
+        runs = [len(list(g)) for _, g in itertools.groupby(order)]
+        cost = (round(moment, 6), max(runs), -len(runs), not order[0])
+        if best is None or cost < best[0]:
+            best = (cost, order)
+    return best[1]
 
 
-def draw_row(canvas, kit, y, kind, pattern, legend, channel, right):
+def cell_rows(devices):
+    """Each row's kind and units, dummies at both ends, from CELL_ROWS and the netlist."""
+    table = [(kind, fingers, [d for d in names if d in devices]) for kind, fingers, names in CELL_ROWS]
+    listed = {d for _, _, names in table for d in names}
+    for kind in ("nmos", "pmos"):
+        rest = [d for d in devices if d not in listed and devices[d][0] == kind]
+        last = max((i for i, row in enumerate(table) if row[0] == kind), default=len(table) - 1)
+        if rest:
+            table.insert(last + 1, (kind, max(devices[d][6] for d in rest), rest))
+    rows = []
+    for kind, fingers, names in table:
+        if not names:
+            continue
+        assert all(devices[d][0] == kind for d in names), f"a {kind} row holds another kind: {names}"
+        pieces = [split(devices[d], min(fingers, devices[d][6])) for d in names]
+        first = pieces[0]
+        paired = len(names) > 1 and devices[names[0]][4:] == devices[names[1]][4:]
+        if paired:
+            a, b = pieces[0], pieces[1]
+            middle = [u for piece in pieces[2:] for u in piece]
+            order = interleave(len(a), len(middle))
+            ia, ib = iter(a), iter(b)
+            pair = [next(ia) if first_device else next(ib) for first_device in order]
+            units = pair[:len(a)] + middle + pair[len(a):]
+        else:
+            whole = [u for u in first if u[3] == first[0][3]]
+            rest = [u for u in first if u[3] != first[0][3]] + [u for piece in pieces[1:] for u in piece]
+            half = len(whole) // 2 if rest and len(whole) > 1 else len(whole)
+            units = whole[:half] + rest + whole[half:]
+        tie = "vss" if kind == "nmos" else "vdd"
+        dummy = (tie, tie, tie, first[0][3])
+        rows.append((kind, [dummy] + units + [dummy]))
+    placed = [u for _, units in rows for u in units[1:-1]]
+    assert len(placed) == sum(len(split(d, min(f, d[6]))) for kind, f, names in table for d in map(devices.get, names))
+    return rows
+
+
+def row_width(kit, kind, units):
+    return sum(kit.mos(kind, *size)[4] + GAP for *_, size in units) - GAP
+
+
+def draw_row(canvas, kit, y, kind, units, channel, right):
     """One row of units ending at x = right: source and drain tracks below, gate tracks above, and
     the tie on top. Returns the M2 tracks and the row's top."""
     tie = "vss" if kind == "nmos" else "vdd"
-    units = row_units(kind, pattern, legend)
     fingers = [size[0] / size[2] for *_, size in units]
     sd = track_order({n for d, _, s, _ in units for n in (d, s)}, channel)
     gates = track_order({g for _, g, _, _ in units}, channel)
@@ -295,7 +317,7 @@ def draw_row(canvas, kit, y, kind, pattern, legend, channel, right):
     gate_y = {net: gate_base + i * TRACK for i, net in enumerate(gates) if net}
     top = gate_base + len(gates) * TRACK
 
-    start = x = right - row_width(kit, kind, pattern, legend)
+    start = x = right - row_width(kit, kind, units)
     for drain, gate, source, (w, l, ng) in units:
         device, finger, strips, polys, width = kit.mos(kind, w, l, ng)
         canvas.place(device, x, base)
@@ -340,33 +362,35 @@ def draw_cell(layout, kit, ports):
     """One gm_cell with its channel of Metal3 columns on the right."""
     cell = layout.create_cell("gm_cell")
     canvas = Canvas(layout, cell)
-    channel = cell_nets(ports)
+    devices, resistors, caps = cell_devices()
+    rows = cell_rows(devices)
+    channel = cell_nets(ports, rows, resistors, caps)
     tracks, wells, tie_reach = [], [], 0.0
 
     # transistor rows, ending on one edge next to the channel, so the short rows' tracks stay short
-    right = max(row_width(kit, *row) for row in CELL_ROWS)
+    right = max(row_width(kit, *row) for row in rows)
     y = 0.5
-    for index, (kind, pattern, legend) in enumerate(CELL_ROWS):
-        row, top, start, distance = draw_row(canvas, kit, y, kind, pattern, legend, channel, right)
+    for index, (kind, units) in enumerate(rows):
+        row, top, start, distance = draw_row(canvas, kit, y, kind, units, channel, right)
         tracks += row
         tie_reach = max(tie_reach, distance)
         if kind == "pmos":
             wells.append((y - 0.5, top + 0.3, start))
-        following = CELL_ROWS[index + 1][0] if index + 1 < len(CELL_ROWS) else kind
+        following = rows[index + 1][0] if index + 1 < len(rows) else kind
         y = top + 0.4 + (2.0 if following != kind else 0.0)
     if wells:
         canvas.box("nwell", min(w[2] for w in wells) - 1.0, min(w[0] for w in wells), right + 1.0, max(w[1] for w in wells))
 
     # resistors, upright, their pads run down or up to the tracks
     y += 1.0
-    low_nets = track_order({r[2] for r in CELL_RESISTORS}, channel)
-    high_nets = track_order({r[3] for r in CELL_RESISTORS}, channel)
+    low_nets = track_order({r[2] for r in resistors}, channel)
+    high_nets = track_order({r[3] for r in resistors}, channel)
     low_y = {net: y + 0.2 + i * TRACK for i, net in enumerate(low_nets) if net}
     base = y + 1.4 + len(low_nets) * TRACK
-    high_y = {net: base + max(r[5] for r in CELL_RESISTORS) + 1.5 + i * TRACK for i, net in enumerate(high_nets) if net}
-    x = right - sum(r[4] + 2.0 for r in CELL_RESISTORS) + 2.0
+    high_y = {net: base + max(r[5] for r in resistors) + 1.5 + i * TRACK for i, net in enumerate(high_nets) if net}
+    x = right - sum(r[4] + 2.0 for r in resistors) + 2.0
     block = x
-    for _, model, low, high, w, l in CELL_RESISTORS:
+    for _, model, low, high, w, l in resistors:
         canvas.place(kit.device(model, w=f"{w}u", l=f"{l}u", b=0), x + 0.2, base)
         middle = x + 0.2 + w / 2
         canvas.box("m1", x + 0.22, low_y[low] - 0.145, x + 0.18 + w, base - 0.13)
@@ -379,7 +403,7 @@ def draw_cell(layout, kit, ports):
 
     # the capacitors stack over the channel from the bottom, and the stubs to the trunks leave above them
     cap_y, y = [], 6.0
-    for _, _, _, side in CELL_CAPS:
+    for _, _, _, side in caps:
         cap_y.append(y)
         y += side + 6.0
     stub_y = {port: y + STUB / 2 + i * (STUB + 2.0) for i, port in enumerate(STUB_PORTS)}
@@ -387,7 +411,7 @@ def draw_cell(layout, kit, ports):
 
     # A net that only joins transistors gets its column over its own rows, so its tracks end with the
     # rows. The others run to the channel, a column each, only as long as what they join.
-    shared = set(ports) | {n for cap in CELL_CAPS for n in cap[1:3]} | {n for r in CELL_RESISTORS for n in r[2:4]}
+    shared = set(ports) | {n for cap in caps for n in cap[1:3]} | {n for r in resistors for n in r[2:4]}
     columns, spans = {}, []
     for net in [n for n in channel if n not in shared]:
         ends = [end for n, _, _, end in tracks if n == net]
@@ -405,7 +429,7 @@ def draw_cell(layout, kit, ports):
         reach[net] += [stub_y.get(net, height - 1.0), height - 0.5]
     for net in ("vdd", "vss"):
         reach[net].append(0.0)
-    for (_, top, bottom, side), y in zip(CELL_CAPS, cap_y):
+    for (_, top, bottom, side), y in zip(caps, cap_y):
         reach[bottom].append(y + side / 2)
         reach[top].append(y - 2.5)
     for net, cx in columns.items():
@@ -415,7 +439,7 @@ def draw_cell(layout, kit, ports):
         canvas.via("v2", columns[net], ty)
 
     # capacitors; the top plate leaves on TopMetal1 below its MIM
-    for (_, top, bottom, side), y in zip(CELL_CAPS, cap_y):
+    for (_, top, bottom, side), y in zip(caps, cap_y):
         x0 = snap(max(columns.values()) + 2.0 - side)
         assert x0 + 1.0 < columns[bottom] < x0 + side - 1.0, f"the {bottom} column misses its capacitor"
         canvas.place(kit.device("cmim", w=f"{side}u", l=f"{side}u"), x0, y)
@@ -657,6 +681,28 @@ def write_schematic():
         (folder / name).write_text("\n".join(kept) + "\n")
 
 
+def wire_loads(netlist):
+    """The extracted wiring capacitance of the gyrator's nodes, from signoff's netlist."""
+    nodes = ("tp", "tn", "yp", "yn", "xp", "xn")
+    pairs = {}
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0][:1] in "Cc" and (words[1] in nodes or words[2] in nodes):
+            key = tuple(sorted(words[1:3]))
+            pairs[key] = pairs.get(key, 0.0) + float(words[3])
+
+    def femto(a, b):
+        return sum(c for key, c in pairs.items() if a in key and (b is None or b in key)) * 1e15
+
+    for node in nodes[:4]:
+        print(f"wiring on {node}: {femto(node, None):.0f} fF in all, {femto(node, 'vss') + femto(node, 'vdd'):.0f} fF to the supplies")
+    print(f"wiring across T: {femto('tp', 'tn'):.0f} fF, across Y: {femto('yp', 'yn'):.0f} fF")
+    print(f"wiring from T to X: tp-xp {femto('tp', 'xp'):.0f}, tn-xn {femto('tn', 'xn'):.0f}, "
+          f"tp-xn {femto('tp', 'xn'):.0f}, tn-xp {femto('tn', 'xp'):.0f} fF")
+    print(f"wiring from T to Y: tp-yp {femto('tp', 'yp'):.0f}, tp-yn {femto('tp', 'yn'):.0f}, "
+          f"tn-yp {femto('tn', 'yp'):.0f}, tn-yn {femto('tn', 'yn'):.0f} fF")
+
+
 def picture(gds, png):
     view = pya.LayoutView()
     view.load_layout(gds, True)
@@ -674,7 +720,11 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--gds", default=str(ROOT / "build/gds/gyrator.gds"))
     parser.add_argument("--png", help="also draw the layout into this picture")
+    parser.add_argument("--wires", metavar="NETLIST", help="only print the wiring capacitance of an extracted netlist")
     args = parser.parse_args()
+    if args.wires:
+        wire_loads(args.wires)
+        return
 
     layout = pya.Layout()
     layout.dbu = 0.001
