@@ -662,12 +662,15 @@ def report(arrays, placed, terminals, stubs, tie_reach, top):
         worst = {}
         for array, net, x, y, width in terminals:
             if array == name:
-                ohm = min(length / STUB * SHEET["m4"] / 2 + abs(y - feed_y) / TRUNK * SHEET["tm1"]
-                          + abs(x - trunk_x) / width * SHEET["tm2"]
-                          for feed, length, trunk_x, feed_y in stubs if feed == net)
-                worst[net] = max(worst.get(net, 0.0), ohm)
-        feeds = ", ".join(f"{net} {ohm:.3f} ohm" for net, ohm in worst.items())
+                paths = [(length / STUB * SHEET["m4"] / 2, abs(y - feed_y) / TRUNK * SHEET["tm1"],
+                          abs(x - trunk_x) / width * SHEET["tm2"])
+                         for feed, length, trunk_x, feed_y in stubs if feed == net]
+                path = min(paths, key=sum)
+                worst[net] = max(worst.get(net, path), path, key=sum)
+        feeds = ", ".join(f"{net} {sum(parts):.3f} ohm" for net, parts in worst.items())
         print(f"{name:4s} {len(spots):2d} units, centroid offset ({cx:.2f}, {cy:.2f}) units, farthest unit {feeds}")
+        for net, (stub, trunk, line) in worst.items():
+            print(f"     {net} stub {stub:.3f}, trunk {trunk:.3f}, line {line:.3f} ohm")
 
 
 def write_schematic():
