@@ -249,7 +249,7 @@ def interleave(count, middle):
     whose centroids lie closest together, then with the shortest runs. Returns True for the first."""
     slots = [i for i in range(2 * count + middle) if not count <= i < count + middle]
     centre = (2 * count + middle - 1) / 2
-    if count > 11:
+    if count > 10:
         return [i % 4 in (0, 3) for i in range(2 * count)]
     best = None
     for first in itertools.combinations(range(2 * count), count):
