@@ -24,6 +24,8 @@ LABEL = 25
 ITF = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf"
 SHEET = {name: float(re.search(rf"CONDUCTOR\s+{layer}\s*{{[^}}]*RPSQ=([0-9.]+)", ITF.read_text())[1])
          for name, layer in (("m4", "Metal4"), ("m5", "Metal5"), ("tm1", "TopMetal1"), ("tm2", "TopMetal2"))}
+VIA = {name: float(re.search(rf"VIA\s+{layer}\s*{{[^}}]*RPV=([0-9.]+)", ITF.read_text())[1])
+       for name, layer in (("v3", "Via3"), ("v4", "Via4"), ("tv1", "TopVia1"), ("tv2", "TopVia2"))}
 
 # gm_cell rows, bottom to top: kind, fingers per unit, and the devices of circuits/gm_cell.sp in the
 # row. Sizes and nets come from the netlist. A matched pair (the first two devices, equal in size) is
@@ -155,7 +157,7 @@ class Canvas:
         self.cell.shapes(index).insert(pya.DText(text, x, y))
 
     def vias(self, via, x0, y0, x1, y1, size, space):
-        """As many vias as fit in the box, centred."""
+        """As many vias as fit in the box, centred. Returns their resistance in parallel."""
         pitch = size + space
         count_x = max(1, int((x1 - x0 - size) / pitch) + 1)
         count_y = max(1, int((y1 - y0 - size) / pitch) + 1)
@@ -165,6 +167,7 @@ class Canvas:
             for j in range(count_y):
                 x, y = start_x + i * pitch, start_y + j * pitch
                 self.box(via, x, y, x + size, y + size)
+        return VIA[via] / (count_x * count_y)
 
     def via(self, via, x, y, size=0.19):
         self.box(via, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
@@ -544,17 +547,23 @@ def draw_matrix(canvas, kit, arrays, y0):
             # own line, so other lines cross little of them. The MIM sits in the middle of its band,
             # so a plus line and its minus twin cross it alike.
             canvas.box("m5", x + UNIT, mim - 0.6, x + UNIT + 4.5, mim + UNIT + 0.6)
+            # Each terminal keeps the resistance from its line to the plate: the vias down from the line,
+            # the TopMetal1 between line and plate, and for the bottom plate the TopVia1 column and the
+            # Metal5 strip beside the MIM.
             if top_net in line_y:
                 ya, yb = line_y[top_net]
                 canvas.box("tm1", x + 0.02, min(ya, mim + 0.02), x + UNIT - 0.02, max(yb, mim + UNIT - 0.02))
-                canvas.vias("tv2", x + 1.0, ya + 0.6, x + UNIT - 1.0, yb - 0.6, 0.9, 1.06)
-                terminals.append((name, top_net, x + UNIT / 2, (ya + yb) / 2, yb - ya))
+                ohm = canvas.vias("tv2", x + 1.0, ya + 0.6, x + UNIT - 1.0, yb - 0.6, 0.9, 1.06)
+                ohm += max(0.0, ya - mim - UNIT, mim - yb) / UNIT * SHEET["tm1"]
+                terminals.append((name, top_net, x + UNIT / 2, (ya + yb) / 2, yb - ya, ohm))
             if bottom_net in line_y:
                 ya, yb = line_y[bottom_net]
                 canvas.box("tm1", x + UNIT + 2.0, min(ya, mim), x + UNIT + 4.2, max(yb, mim + UNIT))
-                canvas.vias("tv1", x + UNIT + 2.42, mim + 0.5, x + UNIT + 3.78, mim + UNIT - 0.5, 0.42, 0.42)
-                canvas.vias("tv2", x + UNIT + 2.5, ya + 0.6, x + UNIT + 3.7, yb - 0.6, 0.9, 1.06)
-                terminals.append((name, bottom_net, x + UNIT + 3.1, (ya + yb) / 2, yb - ya))
+                ohm = canvas.vias("tv1", x + UNIT + 2.42, mim + 0.5, x + UNIT + 3.78, mim + UNIT - 0.5, 0.42, 0.42)
+                ohm += canvas.vias("tv2", x + UNIT + 2.5, ya + 0.6, x + UNIT + 3.7, yb - 0.6, 0.9, 1.06)
+                ohm += max(0.0, ya - mim - UNIT + 0.5, mim + 0.5 - yb) / 2.2 * SHEET["tm1"]
+                ohm += 2.5 / (UNIT + 1.2) * SHEET["m5"]
+                terminals.append((name, bottom_net, x + UNIT + 3.1, (ya + yb) / 2, yb - ya, ohm))
             if name == "dummy":
                 canvas.box("tm1", x + UNIT + 2.0, mim, x + UNIT + 4.2, mim + UNIT)
                 canvas.box("tm1", x + 1.0, mim + 5.0, x + UNIT + 3.0, mim + 8.0)
@@ -611,22 +620,24 @@ def draw_top(canvas, kit, layout):
             a, b = min(column - 0.4, x0), max(column + 0.4, x1)
             for layer in ("m4", "m5"):
                 canvas.box(layer, a, cell_y + y - STUB / 2, b, cell_y + y + STUB / 2)
-            canvas.vias("v3", column - 0.13, cell_y + y - STUB / 2, column + 0.13, cell_y + y + STUB / 2, 0.19, 0.29)
-            canvas.vias("v4", a + 0.3, cell_y + y - STUB / 2 + 0.3, b - 0.3, cell_y + y + STUB / 2 - 0.3, 0.19, 1.0)
-            canvas.vias("tv1", x0 + 0.6, cell_y + y - STUB / 2 + 0.6, x1 - 0.6, cell_y + y + STUB / 2 - 0.6, 0.42, 0.42)
-            stubs.append((net, abs(column - (x0 + x1) / 2), (x0 + x1) / 2, cell_y + y))
+            ohm = canvas.vias("v3", column - 0.13, cell_y + y - STUB / 2, column + 0.13, cell_y + y + STUB / 2, 0.19, 0.29)
+            ohm += canvas.vias("v4", a + 0.3, cell_y + y - STUB / 2 + 0.3, b - 0.3, cell_y + y + STUB / 2 - 0.3, 0.19, 1.0)
+            ohm += canvas.vias("tv1", x0 + 0.6, cell_y + y - STUB / 2 + 0.6, x1 - 0.6, cell_y + y + STUB / 2 - 0.6, 0.42, 0.42)
+            ohm += abs(column - (x0 + x1) / 2) / STUB * SHEET["m4"] / 2
+            stubs.append((net, ohm, (x0 + x1) / 2, cell_y + y))
 
     # trunks, and the lines on TopMetal2 out to their own trunk on either side
     for net in slots:
         for side in (1, -1):
             x0, x1 = trunk(net, side)
             canvas.box("tm1", x0, low, x1, top)
+    joints = {}
     for net, ya, yb in lines:
         reach = max(abs(x) for x in trunk(net, 1) + trunk(net, -1))
         canvas.box("tm2", -reach, ya, reach, yb)
         for side in (1, -1):
             x0, x1 = trunk(net, side)
-            canvas.vias("tv2", x0 + 0.6, ya + 0.6, x1 - 0.6, yb - 0.6, 0.9, 1.06)
+            joints[net, (ya + yb) / 2, (x0 + x1) / 2] = canvas.vias("tv2", x0 + 0.6, ya + 0.6, x1 - 0.6, yb - 0.6, 0.9, 1.06)
 
     # supplies: both cells' columns run down to bars under the matrix
     for net, y in (("vss", -7.5), ("vdd", -13.0)):
@@ -648,11 +659,13 @@ def draw_top(canvas, kit, layout):
             canvas.label("tm1", net, (x0 + x1) / 2, (bottom + top) / 2)
             if not any(stub[0] == net for stub in stubs):
                 stubs.append((net, 0.0, (x0 + x1) / 2, (bottom + top) / 2))
-    return arrays, placed, terminals, stubs, tie_reach
+    return arrays, placed, terminals, stubs, joints, tie_reach
 
 
-def report(arrays, placed, terminals, stubs, tie_reach, top):
-    """Each array's centroid, and the resistance from the nearer feed to its farthest unit, per plate."""
+def report(arrays, placed, terminals, stubs, joints, tie_reach, top):
+    """Each array's centroid, and the resistance from the nearer feed to its farthest unit, per plate:
+    the stub with its vias from the cell's column up to TopMetal1, the trunk, the vias into the line,
+    the line, and the vias and short runs from the line to the plate."""
     box = top.dbbox()
     print(f"core {box.width():.1f} x {box.height():.1f} um, N+ at most {tie_reach:.1f} um from a substrate tie")
     print(f"sheet resistance from {ITF.name}: " + ", ".join(f"{name} {ohm} ohm/sq" for name, ohm in SHEET.items()))
@@ -660,17 +673,18 @@ def report(arrays, placed, terminals, stubs, tie_reach, top):
         spots = [p for p, n in placed.items() if n == name]
         cx, cy = (sum(p[i] for p in spots) / len(spots) for i in (0, 1))
         worst = {}
-        for array, net, x, y, width in terminals:
+        for array, net, x, y, width, plate in terminals:
             if array == name:
-                paths = [(length / STUB * SHEET["m4"] / 2, abs(y - feed_y) / TRUNK * SHEET["tm1"],
-                          abs(x - trunk_x) / width * SHEET["tm2"])
-                         for feed, length, trunk_x, feed_y in stubs if feed == net]
+                paths = [(stub, abs(y - feed_y) / TRUNK * SHEET["tm1"], joints[net, y, trunk_x],
+                          abs(x - trunk_x) / width * SHEET["tm2"], plate)
+                         for feed, stub, trunk_x, feed_y in stubs if feed == net]
                 path = min(paths, key=sum)
                 worst[net] = max(worst.get(net, path), path, key=sum)
         feeds = ", ".join(f"{net} {sum(parts):.3f} ohm" for net, parts in worst.items())
         print(f"{name:4s} {len(spots):2d} units, centroid offset ({cx:.2f}, {cy:.2f}) units, farthest unit {feeds}")
-        for net, (stub, trunk, line) in worst.items():
-            print(f"     {net} stub {stub:.3f}, trunk {trunk:.3f}, line {line:.3f} ohm")
+        for net, (stub, trunk, joint, line, plate) in worst.items():
+            print(f"     {net} stub {stub:.3f}, trunk {trunk:.3f}, into the line {joint:.3f}, line {line:.3f}, "
+                  f"to the plate {plate:.3f} ohm")
 
 
 def write_schematic():
