@@ -62,7 +62,7 @@ GAP = 1.2           # between units in a row
 # no differential coupling between the gyrator's nodes. The right-hand trunks swap yp and yn for the
 # same reason.
 UNIT = 13.9
-PITCH = 20.0
+PITCH = 21.2       # room for two TopVia2 columns on each bottom-plate strip
 COLUMNS = 11
 ROWS = "TZTTYTYTTZT"
 LINES = {"T": [("xp", 5), ("tp", 8), ("tn", 8), ("xn", 5)], "Y": [("yp", 10), ("yn", 10)],
@@ -71,7 +71,7 @@ RIGHT = {"yp": "yn", "yn": "yp"}
 TRUNK = 10.0
 TRUNK_ORDER = ["tp", "tn", "yp", "yn", "xp", "xn"]     # outermost first
 TRUNK_GAP = 5.0
-STUB = 16.0
+STUB = 28.0        # tall for the Via3 column on the cell's 0.26 um port, under the 30 um slit width
 STUB_PORTS = ["inp", "inn", "outp", "outn"]
 
 
@@ -558,12 +558,12 @@ def draw_matrix(canvas, kit, arrays, y0):
                 terminals.append((name, top_net, x + UNIT / 2, (ya + yb) / 2, yb - ya, ohm))
             if bottom_net in line_y:
                 ya, yb = line_y[bottom_net]
-                canvas.box("tm1", x + UNIT + 2.0, min(ya, mim), x + UNIT + 4.2, max(yb, mim + UNIT))
+                canvas.box("tm1", x + UNIT + 1.7, min(ya, mim), x + UNIT + 5.6, max(yb, mim + UNIT))
                 ohm = canvas.vias("tv1", x + UNIT + 2.42, mim + 0.5, x + UNIT + 3.78, mim + UNIT - 0.5, 0.42, 0.42)
-                ohm += canvas.vias("tv2", x + UNIT + 2.5, ya + 0.6, x + UNIT + 3.7, yb - 0.6, 0.9, 1.06)
-                ohm += max(0.0, ya - mim - UNIT + 0.5, mim + 0.5 - yb) / 2.2 * SHEET["tm1"]
+                ohm += canvas.vias("tv2", x + UNIT + 2.2, ya + 0.6, x + UNIT + 5.1, yb - 0.6, 0.9, 1.06)
+                ohm += max(0.0, ya - mim - UNIT + 0.5, mim + 0.5 - yb) / 3.9 * SHEET["tm1"]
                 ohm += 2.5 / (UNIT + 1.2) * SHEET["m5"]
-                terminals.append((name, bottom_net, x + UNIT + 3.1, (ya + yb) / 2, yb - ya, ohm))
+                terminals.append((name, bottom_net, x + UNIT + 3.65, (ya + yb) / 2, yb - ya, ohm))
             if name == "dummy":
                 canvas.box("tm1", x + UNIT + 2.0, mim, x + UNIT + 4.2, mim + UNIT)
                 canvas.box("tm1", x + 1.0, mim + 5.0, x + UNIT + 3.0, mim + 8.0)
