@@ -69,3 +69,13 @@ The `q` bench stepped the code with `alterparam` and `reset`, and each of the 12
 ## Q from the half-power width jumped between codes
 
 With 734 points from 20 to 75 MHz, the half-power width of the impedance at T gave Q of 73.1 at code 0 and 61.1 at code 1 on the extracted core at tt, because the width was read off a coarse grid and the response is lopsided, with the loss through C3 growing with frequency. Q is now taken from the admittance at resonance, as w0 (dB/dw) / 2G, with G and the slope fitted through the three points around the zero of the susceptance. It gives 53.6 and 53.5 for the same codes from a sweep of 1 MHz steps, and the tests hold it to 1% on resonators of known Q, with and without a loss that grows with frequency.
+
+## Array feeds of the drawn core far above 0.1 Ohm
+
+Each ohm in series with C1 or Cg adds 2.5e-3 to 1/Q, and the capacitance-only extraction cannot see it, so the layout script prints the resistance from the cell to the farthest unit of every array. The first drawing fed each array from the side of the matrix by 10 um TopMetal1 trunks and TopMetal2 lines between the rows, and printed 0.42 to 0.77 Ohm per side against a rule of 0.1 Ohm. These are three attempts at it:
+
+- The worst unit of each array split into 0.05 to 0.19 Ohm of Metal4 and Metal5 stub, 0.18 to 0.38 Ohm of trunk and 0.13 to 0.56 Ohm of line, so each part alone reaches the budget.
+- Trunks of 20 and 28 um took the worst figure only from 0.77 to 0.66 and 0.69 Ohm, because the stubs grow with the wider trunk field and the lines stay as they are. The 10 um trunks were kept.
+- The printed figure left out the vias. Counted with the kit's via resistances, the same drawing gives 0.80 to 1.45 Ohm, mostly from the single column of Via3 on each cell's 0.26 um Metal3 port (about 0.27 Ohm for a 16 um stub) and the single TopVia2 column on each bottom-plate strip (up to 0.55 Ohm). A unit pitch of 21.2 um, which gives each strip two TopVia2 columns, and 28 um stubs bring it to 0.60 to 1.15 Ohm. Stubs of 40 um break the kit's 30 um slit width on Metal4 and Metal5.
+
+A row-bus matrix of stacked top metals was worked out on paper and does not reach the rule either. The cell's port would need about 430 um of Metal3 column for 0.01 Ohm of Via3, buses on both top metals cannot cross once each port lands once per side, and a 15-unit array cannot be centred on an even number of rows. The rule needs a new floorplan of the core, with wide port plates above the cells and half-rows fed from each side, and it stays on the pending list with the figure of 0.60 to 1.15 Ohm.
