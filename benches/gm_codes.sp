@@ -1,4 +1,5 @@
 * gm_codes: the gyrator cell's transconductance at every DAC code
+.include circuits/gm_cell.sp
 .param code=64 half=0
 
 Vdd vdd 0 {vdd}
@@ -25,6 +26,15 @@ Vin inn cm dc 0 ac -0.5
 * short-circuit output current: a floating capacitor sees half the device gm
 Vshort outp outn dc 0
 
+* kit passives, to find the gm that each corner needs
+* The notch needs gm in proportion to the MIM capacitance, so the target at a corner is the typical
+* code-64 gm scaled by this capacitor. rppd is printed beside it, because the constant-gm bias should
+* already have moved the cells' gm by 1/R.
+Vrppd rppd 0 dc 1
+XRPPD rppd 0 0 rppd w=1u l=20u b=0
+Vmim mim 0 dc 0 ac 1
+XMIM mim 0 cap_cmim w=20u l=20u
+
 * code pins
 V0 b0 0 {vdd*(floor(code/1)-2*floor(code/2))}
 V1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}
@@ -41,12 +51,16 @@ let code = 0
 let gm = vector(128)
 let tailcurrent = vector(3)
 let daccurrent = vector(3)
+let mimcap = 0
 let k = 0
 dowhile code < 128
   alterparam code = $&code
   reset
   ac lin 1 40e6 40e6
   let gm[code] = real(i(vshort))
+  if code = 64
+    let mimcap = imag(-i(vmim))/(2*pi*40e6)
+  end
   let code = code + 1
 end
 let steps = gm[1,127] - gm[0,126]
@@ -58,6 +72,14 @@ let low = (gm[0] / gm[64] - 1) * 100
 let high = (gm[127] / gm[64] - 1) * 100
 let stepmax = vecmax(ratio)
 let stepmin = vecmin(ratio)
+let worst = 0
+let c = 0
+while c < 127
+  if ratio[c] > ratio[worst]
+    let worst = c
+  end
+  let c = c + 1
+end
 echo "gm_0_ms = $&gm0"
 echo "gm_64_ms = $&gm64"
 echo "gm_127_ms = $&gm127"
@@ -65,6 +87,7 @@ echo "gm_low_pct = $&low"
 echo "gm_high_pct = $&high"
 echo "step_max_pct = $&stepmax"
 echo "step_min_pct = $&stepmin"
+echo "step_max_code = $&worst"
 
 * tail current and DAC supply at codes 0, 64 and 127
 foreach point 0 64 127
@@ -75,11 +98,51 @@ foreach point 0 64 127
   let daccurrent[k] = i(vdac)
   let k = k + 1
 end
+let resistor = -1/i(vrppd)
 let tail64 = tailcurrent[1] * 1e6
 let dac64 = daccurrent[1] * 1e6
+let dac127 = daccurrent[2] * 1e6
 let exponent = ln(gm[127] / gm[0]) / ln(tailcurrent[2] / tailcurrent[0])
 echo "itail_64_ua = $&tail64"
 echo "dac_supply_64_ua = $&dac64"
+echo "dac_supply_127_ua = $&dac127"
 echo "gm_exponent = $&exponent"
+
+* code for this corner's notch
+* The typical figures are this bench's own at tt.
+let gmtypical = 2.3391e-3
+let rtypical = 5.2084e3
+let ctypical = 0.6032e-12
+* Outside the range, the code is extrapolated with the end step, so a negative code or one above 127
+* says how far the range falls short.
+let target = gmtypical * mimcap / ctypical
+let needed = 0
+if target < gm[0]
+  let needed = ln(target / gm[0]) / ln(gm[1] / gm[0])
+else
+  if target >= gm[127]
+    let needed = 127 + ln(target / gm[127]) / ln(gm[127] / gm[126])
+  else
+    let c = 1
+    while gm[c] < target
+      let c = c + 1
+    end
+    let b = c - 1
+    let needed = b + (target - gm[b]) / (gm[c] - gm[b])
+  end
+end
+let rchange = (resistor / rtypical - 1) * 100
+let cchange = (mimcap / ctypical - 1) * 100
+let rcchange = (resistor * mimcap / (rtypical * ctypical) - 1) * 100
+let gm64change = (gm[64] / gmtypical - 1) * 100
+let rppdk = resistor / 1e3
+let mimpf = mimcap * 1e12
+echo "rppd_kohm = $&rppdk"
+echo "mim_pf = $&mimpf"
+echo "rppd_change_pct = $&rchange"
+echo "mim_change_pct = $&cchange"
+echo "rc_change_pct = $&rcchange"
+echo "gm_64_change_pct = $&gm64change"
+echo "code_needed = $&needed"
 .endc
 .end
