@@ -21,6 +21,10 @@ Rn sn inn 5k
 
 X1 vdd 0 inp inn clk az en ibias cmp comparator
 
+* KLU and 0.1 ns steps leave the trip point within one bisection step of a run at 50 ps, while
+* 0.4 ns steps moved it by three steps in one sample.
+.options klu
+
 .control
 set num_threads=1
 
@@ -31,7 +35,7 @@ alterparam center=2e-3
 alterparam span=0
 alterparam phase=0
 reset
-tran 20p 470n
+tran 100p 470n
 linearize
 let window = (time ge 386.7n)*(time lt 470n)
 let wsin = window*sin(2*pi*36meg*(time-20n))
@@ -73,7 +77,7 @@ repeat 8
   set middle = "$&middle"
   alterparam center = $middle
   reset
-  tran 50p 900n
+  tran 100p 900n
   let half = mean(v(vdd))/2
   let window = (time gt 894n)*(time lt 896n)
   let decision = mean(window*v(cmp))/mean(window)

@@ -110,7 +110,7 @@ echo "gm_exponent = $&exponent"
 
 * code for this corner's notch
 * The typical figures are this bench's own at tt.
-let gmtypical = 2.3391e-3
+let gmtypical = 2.32466e-3
 let rtypical = 5.2084e3
 let ctypical = 0.6032e-12
 * Outside the range, the code is extrapolated with the end step, so a negative code or one above 127

@@ -1,41 +1,16 @@
-* 7-bit current-steering DAC in four segments of 4/3, one core mirrored to five outputs
+* 7-bit current-steering DAC, one core mirrored to five outputs
 .subckt dac vdd vss b0 b1 b2 b3 b4 b5 b6 half iref itail1 itail2 ineg1 ineg2 iin
 
 * reference
-* The top two bits scale the unit current through the number of reference fingers that share iref
-* (128, 96, 72 and 54 for segments 0 to 3), so each segment of 32 codes is the one below times 4/3.
-* The low five bits and the base then keep the relative step between 1/127 and 1/96 in every segment,
-* where a plain binary DAC would go from 1/base down to 1/(base+127).
-* Each group's cascode drain goes through a switch, so the switch drop sits above the cascode.
-XMRA n n vss vss sg13_lv_nmos w=54u l=20u ng=54 ad=5.4p as=5.4p pd=64.8u ps=64.8u ; 54 unit cells, always on
-XMRCA iref iref n vss sg13_lv_nmos w=54u l=0.5u ng=14 ad=5.4p as=5.4p pd=63u ps=63u ; cascode unit 1u/0.5u per cell
-XMR6 m6 n vss vss sg13_lv_nmos w=42u l=20u ng=42 ad=4.2p as=4.2p pd=50.4u ps=50.4u ; 42 cells, on while b6 is low
-XMRC6 r6 iref m6 vss sg13_lv_nmos w=42u l=0.5u ng=11 ad=4.2p as=4.2p pd=49u ps=49u ; cascode units
-XSR6 iref b6n r6 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; under 5 mV at 1 uA
-XMR5 m5 n vss vss sg13_lv_nmos w=18u l=20u ng=18 ad=1.8p as=1.8p pd=21.6u ps=21.6u ; 18 cells, on while b5 is low
-XMRC5 r5 iref m5 vss sg13_lv_nmos w=18u l=0.5u ng=5 ad=1.8p as=1.8p pd=21u ps=21u ; cascode units
-XSR5 iref b5n r5 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; under 5 mV at 0.5 uA
-XMR56 m56 n vss vss sg13_lv_nmos w=14u l=20u ng=14 ad=1.4p as=1.4p pd=16.8u ps=16.8u ; 14 cells, on while both are low
-XMRC56 r56 iref m56 vss sg13_lv_nmos w=14u l=0.5u ng=4 ad=1.4p as=1.4p pd=16.6u ps=16.6u ; cascode units
-XSR56A iref b5n s56 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; series pair
-XSR56B s56 b6n r56 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; series pair
+* A unit cell is 1u/20u and carries iref/76, 33 nA at 2.5 uA. The stacked diode at iref biases every
+* cell cascode, because even at long L the unit cells change their current by about 30 %/V.
+XMR n n vss vss sg13_lv_nmos w=76u l=20u ng=76 ad=7.6p as=7.6p pd=91.2u ps=91.2u ; 76 unit cells
+XMRC iref iref n vss sg13_lv_nmos w=76u l=0.5u ng=19 ad=8p as=8p pd=84u ps=84u ; cascode unit 1u/0.5u per cell
 
 * cascode bias
-* The branch copies the reference in the same groups and through the same switches, so its current
-* stays near 1 uA in every segment.
 XRS vdd a5 vss rhigh w=0.5u l=74u b=0 ; about 0.2 V at 1 uA across the PMOS mirror devices
-XMBA db n vss vss sg13_lv_nmos w=22u l=20u ng=22 ad=2.2p as=2.2p pd=26.4u ps=26.4u ; 0.41 of XMRA
-XMBCA vcp iref db vss sg13_lv_nmos w=22u l=0.5u ng=6 ad=2.2p as=2.2p pd=25.6u ps=25.6u ; cascode units
-XMB6 db6 n vss vss sg13_lv_nmos w=17u l=20u ng=17 ad=1.7p as=1.7p pd=20.4u ps=20.4u ; 0.40 of XMR6
-XMBC6 c6 iref db6 vss sg13_lv_nmos w=17u l=0.5u ng=4 ad=1.7p as=1.7p pd=19.6u ps=19.6u ; cascode units
-XSB6 vcp b6n c6 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as XSR6
-XMB5 db5 n vss vss sg13_lv_nmos w=7u l=20u ng=7 ad=0.7p as=0.7p pd=8.4u ps=8.4u ; 0.39 of XMR5
-XMBC5 c5 iref db5 vss sg13_lv_nmos w=7u l=0.5u ng=2 ad=0.7p as=0.7p pd=8.2u ps=8.2u ; cascode units
-XSB5 vcp b5n c5 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as XSR5
-XMB56 db56 n vss vss sg13_lv_nmos w=6u l=20u ng=6 ad=0.6p as=0.6p pd=7.2u ps=7.2u ; 0.43 of XMR56
-XMBC56 c56 iref db56 vss sg13_lv_nmos w=6u l=0.5u ng=2 ad=0.6p as=0.6p pd=7.2u ps=7.2u ; cascode units
-XSB56A vcp b5n t56 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; series pair
-XSB56B t56 b6n c56 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; series pair
+XMB db n vss vss sg13_lv_nmos w=30u l=20u ng=30 ad=3p as=3p pd=36u ps=36u ; 30 unit cells, 1 uA
+XMBC vcp iref db vss sg13_lv_nmos w=30u l=0.5u ng=7 ad=3.429p as=3.429p pd=35.89u ps=35.89u ; cascode units
 XMV vcp vcp a5 vdd sg13_lv_pmos w=1.5u l=0.5u ad=0.51p as=0.51p pd=3.68u ps=3.68u ; replica of one cascode unit at the same density
 
 * bit inverters, true and inverted switch drive
@@ -72,12 +47,11 @@ XNhalfP halfn half vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u 
 XThalfN halft halfn vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; minimum
 XThalfP halft halfn vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; minimum
 
-* base, 96 units, always steered to the core
-* With the cells' gm going as I^a, the largest gm step is a/96 at the start of each segment and the
-* span is (4/3)^3 * 127/96 = 3.13 in current. The ratio 4/3 is (96+32)/96, so the base and the
-* reference groups change together.
-XUB ub n vss vss sg13_lv_nmos w=96u l=20u ng=96 ad=9.6p as=9.6p pd=115.2u ps=115.2u ; unit cells, long L for matching
-XCB xb iref ub vss sg13_lv_nmos w=96u l=0.5u ng=24 ad=9.6p as=9.6p pd=112.8u ps=112.8u ; cascode units
+* base, 100 units, always steered to the core
+* The base count alone sets the span and the first step. With the cells' gm going as I^a, the
+* span is (1+127/100)^a and the step at code 0 is a/100. To re-centre, change this count only.
+XUB ub n vss vss sg13_lv_nmos w=100u l=20u ng=100 ad=10p as=10p pd=120u ps=120u ; unit cells, long L for matching
+XCB xb iref ub vss sg13_lv_nmos w=100u l=0.5u ng=25 ad=10.4p as=10.4p pd=109.2u ps=109.2u ; cascode units
 XSB g vdd xb vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; always on, keeps the cell drains alike
 
 * binary cells, steered to the core or dumped to vdd
@@ -101,6 +75,14 @@ XU4 u4 n vss vss sg13_lv_nmos w=16u l=20u ng=16 ad=1.6p as=1.6p pd=19.2u ps=19.2
 XC4 x4 iref u4 vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=1.6p as=1.6p pd=16.8u ps=16.8u ; cascode units
 XS4 g b4t x4 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; short switch, small drop
 XD4 vdd b4n x4 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches XS4
+XU5 u5 n vss vss sg13_lv_nmos w=32u l=20u ng=32 ad=3.2p as=3.2p pd=38.4u ps=38.4u ; 32 unit cells
+XC5 x5 iref u5 vss sg13_lv_nmos w=32u l=0.5u ng=8 ad=3.2p as=3.2p pd=33.6u ps=33.6u ; cascode units
+XS5 g b5t x5 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; short switch, small drop
+XD5 vdd b5n x5 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches XS5
+XU6 u6 n vss vss sg13_lv_nmos w=64u l=20u ng=64 ad=6.4p as=6.4p pd=76.8u ps=76.8u ; 64 unit cells
+XC6 x6 iref u6 vss sg13_lv_nmos w=64u l=0.5u ng=16 ad=6.4p as=6.4p pd=67.2u ps=67.2u ; cascode units
+XS6 g b6t x6 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; short switch, small drop
+XD6 vdd b6n x6 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches XS6
 
 * half cell
 XUH1 uh n uh2 vss sg13_lv_nmos w=1u l=20u ad=0.2p as=0.2p pd=2.4u ps=2.4u ; series pair of unit cells
@@ -109,9 +91,9 @@ XCH xh iref uh vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68
 XSH g halft xh vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; short switch, small drop
 XDH vdd halfn xh vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; matches XSH
 
-* core mirror input, 5 units of 0.67 uA at code 64
-XMI gi g vdd vdd sg13_lv_pmos w=10u l=1u ng=5 ad=1p as=1p pd=12u ps=12u ; mirror unit 2u/1u
-XMIC g vcp gi vdd sg13_lv_pmos w=5u l=0.5u ng=5 ad=0.5p as=0.5p pd=6u ps=6u ; cascode unit 1u/0.5u
+* core mirror input, 8 units of 0.67 uA at code 64
+XMI gi g vdd vdd sg13_lv_pmos w=16u l=1u ng=8 ad=1.6p as=1.6p pd=19.2u ps=19.2u ; mirror unit 2u/1u
+XMIC g vcp gi vdd sg13_lv_pmos w=8u l=0.5u ng=8 ad=0.8p as=0.8p pd=9.6u ps=9.6u ; cascode unit 1u/0.5u
 
 * gate filter
 * The output gates follow g through a low-pass of about 80 ns, so a code step ramps the currents.
@@ -121,10 +103,10 @@ XCF gf vdd cap_cmim w=20u l=20u ; 0.6 pF to vdd, adds to about 1.5 pF of gates
 * outputs
 * Every output copies the one core through matched PMOS units, so all follow the code with the same
 * steps and differ only by mirror mismatch.
-XMO1 o1 gf vdd vdd sg13_lv_pmos w=82u l=1u ng=41 ad=8.2p as=8.2p pd=98.4u ps=98.4u ; 41 mirror units, 27 uA
-XMC1 itail1 vcp o1 vdd sg13_lv_pmos w=41u l=0.5u ng=41 ad=4.1p as=4.1p pd=49.2u ps=49.2u ; 41 cascode units
-XMO2 o2 gf vdd vdd sg13_lv_pmos w=82u l=1u ng=41 ad=8.2p as=8.2p pd=98.4u ps=98.4u ; 41 mirror units, 27 uA
-XMC2 itail2 vcp o2 vdd sg13_lv_pmos w=41u l=0.5u ng=41 ad=4.1p as=4.1p pd=49.2u ps=49.2u ; 41 cascode units
+XMO1 o1 gf vdd vdd sg13_lv_pmos w=80u l=1u ng=40 ad=8p as=8p pd=96u ps=96u ; 40 mirror units, 27 uA
+XMC1 itail1 vcp o1 vdd sg13_lv_pmos w=40u l=0.5u ng=40 ad=4p as=4p pd=48u ps=48u ; 40 cascode units
+XMO2 o2 gf vdd vdd sg13_lv_pmos w=80u l=1u ng=40 ad=8p as=8p pd=96u ps=96u ; 40 mirror units, 27 uA
+XMC2 itail2 vcp o2 vdd sg13_lv_pmos w=40u l=0.5u ng=40 ad=4p as=4p pd=48u ps=48u ; 40 cascode units
 XMO3 o3 gf vdd vdd sg13_lv_pmos w=8u l=1u ng=4 ad=0.8p as=0.8p pd=9.6u ps=9.6u ; 4 mirror units, 2.7 uA
 XMC3 ineg1 vcp o3 vdd sg13_lv_pmos w=4u l=0.5u ng=4 ad=0.4p as=0.4p pd=4.8u ps=4.8u ; 4 cascode units
 XMO4 o4 gf vdd vdd sg13_lv_pmos w=8u l=1u ng=4 ad=0.8p as=0.8p pd=9.6u ps=9.6u ; 4 mirror units, 2.7 uA
@@ -136,6 +118,6 @@ XMC5 iin vcp o5 vdd sg13_lv_pmos w=9u l=0.5u ng=9 ad=0.9p as=0.9p pd=10.8u ps=10
 C1 g vss 10f
 C2 gf vss 10f
 C3 vcp vss 10f
-C4 iref vss 10f
-C5 n vss 15f
+C4 iref vss 5f
+C5 n vss 10f
 .ends dac
