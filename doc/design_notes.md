@@ -79,3 +79,27 @@ Each ohm in series with C1 or Cg adds 2.5e-3 to 1/Q, and the capacitance-only ex
 - The printed figure left out the vias. Counted with the kit's via resistances, the same drawing gives 0.80 to 1.45 Ohm, mostly from the single column of Via3 on each cell's 0.26 um Metal3 port (about 0.27 Ohm for a 16 um stub) and the single TopVia2 column on each bottom-plate strip (up to 0.55 Ohm). A unit pitch of 21.2 um, which gives each strip two TopVia2 columns, and 28 um stubs bring it to 0.60 to 1.15 Ohm. Stubs of 40 um break the kit's 30 um slit width on Metal4 and Metal5.
 
 A row-bus matrix of stacked top metals was worked out on paper and does not reach the rule either. The cell's port would need about 430 um of Metal3 column for 0.01 Ohm of Via3, buses on both top metals cannot cross once each port lands once per side, and a 15-unit array cannot be centred on an even number of rows. The rule needs a new floorplan of the core, with wide port plates above the cells and half-rows fed from each side, and it stays on the pending list with the figure of 0.60 to 1.15 Ohm.
+
+## DAC span against the corners
+
+The `gm_codes` bench prints the code at which the cell's gm equals the typical code-64 gm scaled by the corner's MIM capacitance (the bias already moves gm with R, so R is not counted again). With a DAC in four segments it gave 64 at tt, 156 at ss_1p08V_m20C, 341 at ss_1p08V_85C, 4.7 at ff_1p32V_m20C and 19 at ff_1p32V_85C, and 47 and 111 at the crossings ss_bcs_1p08V_m20C and ff_wcs_1p32V_85C. At the same tail current the first second-cut cell's gm was 18% below typical at ss_1p08V_85C and 16% above it at ff_1p32V_m20C, because its input pair ran with only 0.13 to 0.19 V across it and followed mobility and supply. At ss_1p08V_85C it also compressed, so gm rose only 13% from code 64 to 127 for 1.8 times the current. No 128-code DAC with steps of 0.55% or less covers a need of 0.78 to 1.39 times the code-64 gm with 8 codes to spare, so the fix belongs in the cell.
+
+## Strong-inversion copy in the bias did not help
+
+We tried feeding the DAC reference from a second constant-gm core built at the channel length and current density of the cell's input pair. Its own gm times R held within 5% over the corners, but the tail current at code 64 came out within a few percent of the old core's (20.7 against 20.6 uA at ss_1p08V_m20C, 27.0 against 28.9 uA at ss_1p08V_85C). The cell's gm did not follow, because its pair worked near the triode edge and the diode copy does not. The old bias was kept.
+
+## Segment ratio switched at the DAC reference
+
+A DAC in four segments of 4/3 had its top two bits set how many reference fingers share iref (128, 96, 72 and 54). `gm_codes` at tt gave -22.6% to +19.5% with a largest step of 0.506%. Node n carries about 40 pF of unit-cell gates driven by a 2.5 uA diode, and a transient from code 63 to 64 at tt dipped the tail by 25% and had not settled after 2 us, against a wait of 0.89 us per decision. Switching at the PMOS core-mirror input kept n still but still dipped 9% and stood 0.2% off at 0.9 us. The binary DAC is back in place.
+
+## DAC unit cells at 1u/10u
+
+With 1u/10u unit cells one of five mismatch samples of `gm_codes` at tt gave a largest step of 0.574% at code 63. The cells carry about 35 nA in moderate inversion with about 4% current mismatch each. At 1u/20u the five samples stayed between 0.469% and 0.530%, and the binary DAC now uses these cells.
+
+## Comparator residual offset comes from the latch
+
+`comparator_offset` gave -1.18 to +0.30 mV at tt over five samples, -0.78 to +0.24 mV at ss_1p08V_m20C and -1.17 to +0.34 mV at ss_1p08V_85C, against 0.12 mV. In the worst sample the error stored on the hold nodes was only 0.04 mV, and the latch needed about 3.7 mV at its inputs to balance. From the pins to the latch the gain at 36 MHz is only about 3, because the lead network passes about 0.27 and the preamplifier gives 14. The output storage covers the preamplifier but not the latch.
+
+## Offset bench run time
+
+Each `comparator_offset` sample took 170 CPU-s at tt, a small-signal transient at 20 ps steps followed by eight trials at 50 ps. Steps of 0.1 ns in the small-signal part leave its phases unchanged to four digits. Trials at 0.4 ns moved tt sample 1 by three bisection steps (-0.347 against -0.296 mV), and at 0.1 ns by one step (-0.313 mV), so the bench now runs 0.1 ns steps with KLU, about 85 CPU-s per sample.
