@@ -44,7 +44,7 @@ let source = v(sp)-v(sn)
 let pin = v(inp)-v(inn)
 let lead = v(x1.ap)-v(x1.an)
 let gate = v(x1.gp)-v(x1.gn)
-let latch = v(x1.ln)-v(x1.lp)
+let latch = v(x1.mn)-v(x1.mp)
 let zsource = mean(wsin*source)+j(mean(wcos*source))
 let zpin = mean(wsin*pin)+j(mean(wcos*pin))
 let zlead = mean(wsin*lead)+j(mean(wcos*lead))

@@ -47,5 +47,9 @@ echo "preamp_phase_deg = $&preph"
 echo "path_phase_deg = $&path_deg"
 echo "path_gain = $&gain"
 echo "buffer_phase_deg = $&bufph"
+let latch = mag((v(xcmp.mn)-v(xcmp.mp))/pin)
+let lead = mag(gate/pin)
+echo "latch_gain = $&latch"
+echo "lead_gain = $&lead"
 .endc
 .end

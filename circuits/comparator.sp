@@ -22,12 +22,12 @@ CW0 vref vss 5f $ wire
 * does, so the net phase holds over corners. XCB only blocks the DC level of the buffer.
 XCBP bp inp cap_cmim w=68u l=68u $ 7 pF, high-pass near 3 MHz with XR1 and XR2
 XCBN bn inn cap_cmim w=68u l=68u $ 7 pF, as XCBP
-XR1P bp ap vss rppd w=0.5u l=12.2u b=0 $ 6.3 kOhm, zero near 25 MHz with XC1P
-XR1N bn an vss rppd w=0.5u l=12.2u b=0 $ as XR1P
-XC1P bp ap cap_cmim w=25.8u l=25.8u $ 1 pF, well above the gate load
-XC1N bn an cap_cmim w=25.8u l=25.8u $ as XC1P
-XR2P ap vref vss rppd w=1u l=4.4u b=0 $ 1.15 kOhm, pole near 150 MHz
-XR2N an vref vss rppd w=1u l=4.4u b=0 $ as XR2P
+XR1P bp ap vss rppd w=0.5u l=12.5u b=0 $ 6.5 kOhm, zero near 22 MHz with XC1P
+XR1N bn an vss rppd w=0.5u l=12.5u b=0 $ as XR1P
+XC1P bp ap cap_cmim w=27.6u l=27.6u $ 1.15 pF, well above the gate load
+XC1N bn an cap_cmim w=27.6u l=27.6u $ as XC1P
+XR2P ap vref vss rppd w=1u l=2.8u b=0 $ 0.75 kOhm, pole near 200 MHz
+XR2N an vref vss rppd w=1u l=2.8u b=0 $ as XR2P
 CW1 ap vss 4f $ wire
 CW2 an vss 4f $ wire
 CW17 bp vss 6f $ wire
@@ -60,48 +60,64 @@ CW6 fn vss 3f $ wire
 
 * preamplifier, second stage
 * The stages are crossed so that on-op keeps the sign of gp-gn, and are coupled at DC because
-* a floating interstage node has no level in the .ac trim search. The output storage takes both offsets.
+* a floating interstage node has no level in the .ac trim search. The first storage takes both offsets.
 XMT2 ptail2 pbias vdd vdd sg13_lv_pmos w=10u l=0.5u ng=10 ad=1.7p as=2.04p pd=13.4u ps=16.1u $ 25 uA
-XMQA on fp ptail2 ptail2 sg13_lv_pmos w=8u l=0.25u ng=2 ad=1.36p as=2.72p pd=9.36u ps=18.7u $ small gate load on the first stage
-XMQB op fn ptail2 ptail2 sg13_lv_pmos w=8u l=0.25u ng=2 ad=1.36p as=2.72p pd=9.36u ps=18.7u $ as XMQA
-XMLC op ocm vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ long L, high output resistance
-XMLD on ocm vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ long L, high output resistance
-XRLC op ocm vss rppd w=0.5u l=38.5u b=0 $ 20 kOhm against the storage and latch load
-XRLD on ocm vss rppd w=0.5u l=38.5u b=0 $ as XRLC
-CW7 op vss 4f $ wire and storage bottom plate
-CW8 on vss 4f $ wire and storage bottom plate
+XMQA qn fp ptail2 ptail2 sg13_lv_pmos w=8u l=0.25u ng=2 ad=1.36p as=2.72p pd=9.36u ps=18.7u $ small gate load on the first stage
+XMQB qp fn ptail2 ptail2 sg13_lv_pmos w=8u l=0.25u ng=2 ad=1.36p as=2.72p pd=9.36u ps=18.7u $ as XMQA
+XMLC qp ocm vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ long L, high output resistance
+XMLD qn ocm vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ long L, high output resistance
+XRLC qp ocm vss rppd w=0.5u l=38.5u b=0 $ 20 kOhm against the storage and third stage load
+XRLD qn ocm vss rppd w=0.5u l=38.5u b=0 $ as XRLC
+CW7 qp vss 4f $ wire and storage bottom plate
+CW8 qn vss 4f $ wire and storage bottom plate
 
-* offset storage
-XCOA lp op cap_cmim w=16.3u l=16.3u $ 0.4 pF, six times the hold node
-XCOB ln on cap_cmim w=16.3u l=16.3u $ 0.4 pF, six times the hold node
+* first offset storage
+XCOA lp qp cap_cmim w=16.3u l=16.3u $ 0.4 pF
+XCOB ln qn cap_cmim w=16.3u l=16.3u $ 0.4 pF
 XSR0 lp sref vref vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small charge on the stored level
 XSR1 lp sref_b vref vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ balances the NMOS charge
 XSR2 ln sref vref vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small charge on the stored level
 XSR3 ln sref_b vref vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ balances the NMOS charge
+XRSA lp vref vss rhigh w=0.5u l=338u b=0 $ 1 MOhm, 0.4 MHz high-pass with XCOA
+XRSB ln vref vss rhigh w=0.5u l=338u b=0 $ as XRSA
 CW21 lp vss 3f $ wire
 CW22 ln vss 3f $ wire
 
-* track and hold
-* The latch kick must not reach the storage nodes, because the preamplifier
-* answers it unevenly when its own output is offset. The hold opens before
-* the latch fires and closes once the latch is reset.
-XSH0 lp hold_on hp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ tracks in 0.2 ns
-XSH1 lp hold_off hp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ balances the NMOS charge
-XSH2 ln hold_on hn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ tracks in 0.2 ns
-XSH3 ln hold_off hn vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ balances the NMOS charge
-XCHA hp vss cap_cmim w=4.8u l=4.8u $ 35 fF damps the pair charge on the floating gate
-XCHB hn vss cap_cmim w=4.8u l=4.8u $ 35 fF damps the pair charge on the floating gate
-CW9 hp vss 3f $ wire
-CW10 hn vss 3f $ wire
+* third stage
+* XRSA and XRSB give the third stage's gates a DC level in the .ac trim search, where the
+* storage switches are open. The stored offset sits across XCOA, so they leave it alone.
+* Its input sits on vref while the first storage is closed, and its own output offset goes
+* onto the second storage, so the latch offset is divided by the gain of all three stages.
+XMT3 ptail3 pbias vdd vdd sg13_lv_pmos w=8u l=0.5u ng=8 ad=1.36p as=1.7p pd=10.7u ps=13.4u $ 20 uA
+XMRA on lp ptail3 ptail3 sg13_lv_pmos w=8u l=0.2u ng=2 ad=1.36p as=2.72p pd=9.36u ps=18.7u $ small gate load on the first storage
+XMRB op ln ptail3 ptail3 sg13_lv_pmos w=8u l=0.2u ng=2 ad=1.36p as=2.72p pd=9.36u ps=18.7u $ as XMRA
+XMLE op ocm3 vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ long L, high output resistance
+XMLF on ocm3 vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ long L, high output resistance
+XRLE op ocm3 vss rppd w=0.5u l=48u b=0 $ 25 kOhm, pole near 120 MHz for little lag
+XRLF on ocm3 vss rppd w=0.5u l=48u b=0 $ as XRLE
+CW25 op vss 4f $ wire and storage bottom plate
+CW26 on vss 4f $ wire and storage bottom plate
+
+* second offset storage
+* It opens on the delayed az, after the first storage has opened and the third stage has
+* taken up that switch charge, and before the input switches turn.
+XCPA mp op cap_cmim w=16.3u l=16.3u $ 0.4 pF
+XCPB mn on cap_cmim w=16.3u l=16.3u $ 0.4 pF
+XSP0 mp zs vref vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small charge on the stored level
+XSP1 mp zs_b vref vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ balances the NMOS charge
+XSP2 mn zs vref vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small charge on the stored level
+XSP3 mn zs_b vref vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ balances the NMOS charge
+CW23 mp vss 3f $ wire
+CW24 mn vss 3f $ wire
 
 * StrongARM latch, evaluates while lclk_b is low
 XLT ltail lclk_b vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ weak tail keeps the pair near threshold
-XLIA xp hp ltail vdd sg13_lv_pmos w=12u l=1u ng=4 ad=2.04p as=3.06p pd=13.4u ps=20u $ 12 um2, the main offset term
-XLIB xn hn ltail vdd sg13_lv_pmos w=12u l=1u ng=4 ad=2.04p as=3.06p pd=13.4u ps=20u $ 12 um2, the main offset term
-XLPA outp outn xp vdd sg13_lv_pmos w=4u l=0.3u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ 1.2 um2 for offset
-XLPB outn outp xn vdd sg13_lv_pmos w=4u l=0.3u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ 1.2 um2 for offset
-XLNA outp outn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 1 um2, matters most at the fast corner
-XLNB outn outp vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 1 um2, matters most at the fast corner
+XLIA xp mp ltail vdd sg13_lv_pmos w=12u l=1u ng=4 ad=2.04p as=3.06p pd=13.4u ps=20u $ 12 um2, the main offset term, and its gate load sets the third stage's pole
+XLIB xn mn ltail vdd sg13_lv_pmos w=12u l=1u ng=4 ad=2.04p as=3.06p pd=13.4u ps=20u $ 12 um2, the main offset term, and its gate load sets the third stage's pole
+XLPA outp outn xp vdd sg13_lv_pmos w=8u l=0.6u ng=2 ad=1.36p as=2.72p pd=9.36u ps=18.7u $ 4.8 um2 for offset
+XLPB outn outp xn vdd sg13_lv_pmos w=8u l=0.6u ng=2 ad=1.36p as=2.72p pd=9.36u ps=18.7u $ 4.8 um2 for offset
+XLNA outp outn vss vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ 4 um2, next to the input pair in offset
+XLNB outn outp vss vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ 4 um2, next to the input pair in offset
 XLRA xp lclk_b vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ reset
 XLRB xn lclk_b vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ reset
 XLRC outp lclk_b vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ reset
@@ -120,8 +136,8 @@ XOD reset_b outn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.6
 * SR latch, cmp = 0 when disabled
 XQA q set_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
 XQB q hold_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
-XQC q set_b qm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
-XQD qm hold_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
+XQC q set_b qm vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u $ matches the reset side load
+XQD qm hold_b vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u $ matches the reset side load
 XQE hold_b reset_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
 XQF hold_b q vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
 XQG hold_b en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
@@ -143,12 +159,8 @@ XKC clk_b clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u 
 XKD clk_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ NAND with en
 XKE k1 clk_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
 XKF k1 clk_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum
-XKG k2 k1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ delay past the hold opening
-XKH k2 k1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ delay past the hold opening
-XKI k3 k2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ delay past the hold opening
-XKJ k3 k2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ delay past the hold opening
-XKK lclk_b k3 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ drives tail and resets
-XKL lclk_b k3 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ drives tail and resets
+XKK lclk_b k1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ drives tail and resets
+XKL lclk_b k1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ drives tail and resets
 CW16 lclk_b vss 3f $ wire
 
 * storage switch drive, on during auto-zero while clk is low
@@ -163,33 +175,23 @@ XAF ar k1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4
 XAG sref_b sref vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
 XAH sref_b sref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum
 
-* hold switch drive
-XHA r1 lclk_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ waits for the reset
-XHB r1 lclk_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ waits for the reset
-XHC r2 r1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ waits for the reset
-XHD r2 r1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ waits for the reset
-XHE r3 r2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ waits for the reset
-XHF r3 r2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ waits for the reset
-XHG r4 r3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ waits for the reset
-XHH r4 r3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ waits for the reset
-XHI r5 r4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ waits for the reset
-XHJ r5 r4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ waits for the reset
-XHK hold_on k1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ NOR of clock and reset
-XHL hold_on r5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ NOR of clock and reset
-XHM hold_on k1 hr vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ NOR of clock and reset
-XHN hr r5 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ NOR of clock and reset
-XHO hold_off hold_on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
-XHP hold_off hold_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum
-
-* input switch drive, slow so that the storage switches open first
+* second storage and input switch drive, slow so that the first storage opens first
 XDA d1 az vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long L for delay
 XDB d1 az vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long L for delay
 XDC d2 d1 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long L for delay
 XDD d2 d1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long L for delay
+XZA zs_b d2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ drives the second storage
+XZB zs_b d2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drives the second storage
+XZC zs zs_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ drives the second storage
+XZD zs zs_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drives the second storage
 XDE d3 d2 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long L for delay
 XDF d3 d2 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long L for delay
-XDG az_d d3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ drives the switches
-XDH az_d d3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drives the switches
+XDK d4 d3 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long L for delay
+XDL d4 d3 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long L for delay
+XDM d5 d4 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long L for delay
+XDN d5 d4 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long L for delay
+XDG az_d d5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ drives the switches
+XDH az_d d5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drives the switches
 XDI az_db az_d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ drives the switches
 XDJ az_db az_d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drives the switches
 
