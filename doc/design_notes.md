@@ -103,3 +103,19 @@ With 1u/10u unit cells one of five mismatch samples of `gm_codes` at tt gave a l
 ## Offset bench run time
 
 Each `comparator_offset` sample took 170 CPU-s at tt, a small-signal transient at 20 ps steps followed by eight trials at 50 ps. Steps of 0.1 ns in the small-signal part leave its phases unchanged to four digits. Trials at 0.4 ns moved tt sample 1 by three bisection steps (-0.347 against -0.296 mV), and at 0.1 ns by one step (-0.313 mV), so the bench now runs 0.1 ns steps with KLU, about 85 CPU-s per sample.
+
+## Comparator offset set by the latch
+
+With two preamplifier stages ahead of the offset storage, the gain from the pins to the latch was only about 3.8 at 36 MHz, so the latch's own offset came straight through. A latch bench of our own gave about 1.4 mV sigma at the latch, 0.9 mV of it from the input pair and the rest from the cross-coupled pairs and the reset switches. A third stage with its own output storage now drives the latch gates, and the track and hold is gone. The second storage opens half a cycle after the first one, so it takes up the first one's switch charge. The gain to the latch is now 8.85 at tt, and `comparator_offset` gives -0.25 to +0.37 mV at tt and -0.39 to +0.85 mV at ss_1p08V_85C over five samples, still outside 0.12 mV. The comparator draws 84 to 90 uA while enabled at tt, against 64 to 68 uA before.
+
+## The third stage turned off in the .ac trim search
+
+The third stage's gates sit on the first storage capacitors, whose switches are open in `comparator_path` and in the .ac search. At the operating point the gates drifted to 0.81 V on leakage and the stage's tail collapsed. A 1 MOhm rhigh resistor from each gate to vref now sets the level. The stored offset sits across the capacitor with the gate on vref, so the resistor does not discharge it, and the 0.4 MHz high-pass adds under 1 degree at 36 MHz.
+
+## Latch offset bench read too early
+
+Our first latch bench read the decision 3 ns after the edge. It showed a systematic -0.7 mV and a large memory of earlier decisions, because near the trip point the latch takes longer than that to resolve. Read just before the falling edge, as the search does, the systematic part was gone.
+
+## Lead cannot follow a third stage's lag
+
+The third stage and its load add about 16 degrees of lag at tt, and the three stages' lag spans 8.8 degrees over the corners (`comparator_path`, 35.3 degrees at ff_1p32V_85C to 44.2 at ss_1p08V_m20C). An rppd and MIM lead that grows that fast must keep its zero near 36 MHz, and then it passes only 0.13 to 0.2. The retuned lead gives a path phase of 10.5 to 15.4 degrees over the five corners, with a gain from pins to latch of 7.1 to 9.7. More gain in the stages costs more lead than it gains, and the 0.12 mV row would need about three times the gain, so the latch offset has to be stored or trimmed as well (for example a trim that each decision during auto-zero steps on the second storage), or the fine search repeated with the inputs and sign swapped.
