@@ -84,7 +84,8 @@ alterparam half = 1
 reset
 ac lin 1601 30e6 46e6
 let gain = mag((v(outp)-v(outn))/(v(a1)-v(a2)))
-wrdata gain.txt gain
+let share = mag((v(xdut.xin.sp)-v(xdut.xin.sn))/(v(xdut.xp)-v(xdut.xn)))
+wrdata gain.txt gain share
 .endc
 .end
 """
@@ -145,9 +146,9 @@ def held_code_sweep(folder, code, paths):
     (folder / "ac.sp").write_text(AC.format(**paths, code=code))
     spice.run("ac.sp", folder)
     data = np.loadtxt(folder / "gain.txt")
-    if data.ndim != 2 or data.shape[1] < 2:
-        raise spice.SimulationError("gain.txt does not hold a sweep")
-    return data[:, 0], data[:, 1]
+    if data.ndim != 2 or data.shape[1] != 4:
+        raise spice.SimulationError("gain.txt does not hold a sweep of gain and servo share")
+    return data[:, 0], data[:, 1], data[:, 3]
 
 
 def main():
@@ -156,7 +157,7 @@ def main():
     paths = {"header": spice.header(), "root": ROOT}
     build_logic(folder)
     code, search_us = transient(folder, vdd, paths)
-    freqs, gains = held_code_sweep(folder, code, paths)
+    freqs, gains, shares = held_code_sweep(folder, code, paths)
     notch = measure.least_gain_hz(freqs, gains)
     print(f"code = {code}")
     print(f"ac_search_code = {ac_search(folder, paths)}")
@@ -165,6 +166,10 @@ def main():
     print(f"notch_error_pct = {measure.notch_error_pct(notch):.4f}")
     print(f"ir_db = {measure.image_rejection_db(freqs, gains):.3f}")
     print(f"gain_db = {20 * np.log10(measure.gain_at(freqs, gains, measure.WANTED_HZ)):.3f}")
+    # the share of the swing across X that reaches the servo's capacitors
+    for frequency in (measure.IMAGE_HZ, measure.WANTED_HZ):
+        share = measure.gain_at(freqs, shares, frequency)
+        print(f"servo_share_{frequency / 1e6:.0f}mhz_db = {20 * np.log10(share):.1f}")
 
 
 if __name__ == "__main__":
