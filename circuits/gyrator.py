@@ -6,17 +6,17 @@ UNIT = "w=13.9u l=13.9u"  # 0.292 pF, the unit of every array
 
 ARRAYS = [
     # name, plus net, minus net, units, reason
-    ("CG", "yp", "yn", 32, "Cg, 9.9 pF with the common-mode load: L = Cg / gm^2 = 1.6 uH at 2.5 mS"),
-    ("C1", "tp", "tn", 30, "C1: the cells' own capacitance makes up the rest of 9.9 pF"),
-    ("C3P", "xp", "tp", 15, "C3, positive half: 4.4 pF, 2.2 pF differential with its twin"),
-    ("C3N", "xn", "tn", 15, "C3, negative half"),
+    ("CG", "yp", "yn", 19, "Cg: 5.5 pF, 8.6 pF with the cells and the common-mode load, L = 1.8 uH at 2.18 mS"),
+    ("C1", "tp", "tn", 16, "C1: 4.7 pF, 8.6 pF with the cells and the common-mode load"),
+    ("C3P", "xp", "tp", 13, "C3, positive half: 3.8 pF and 0.2 pF of wire, 2.0 pF differential with its twin"),
+    ("C3N", "xn", "tn", 13, "C3, negative half"),
 ]
 
-# Common-mode load of each gyrator node, four units from each side to ground. Without it the two
-# cells' common-mode paths close a loop with gain near one around 70 MHz, and T and Y swing in
-# antiphase between 0.4 and 1.1 V.
+# Common-mode load of each gyrator node, six units from each side to ground. It keeps the ring
+# through the two cells' common-mode paths 13 dB below one at ff_1p32V_m20C, where the cells'
+# common-mode gain peaks near 60 MHz.
 GROUNDED = [("CTP", "tp"), ("CTN", "tn"), ("CYP", "yp"), ("CYN", "yn")]
-GROUNDED_UNITS = 4
+GROUNDED_UNITS = 6
 
 
 def array_lines(name, plus, minus, units, reason):
@@ -43,16 +43,14 @@ def netlist():
     for array in ARRAYS:
         lines += array_lines(*array)
         lines.append("")
-    lines.append("* common-mode load, also 0.58 pF on each differential node")
+    lines.append("* common-mode load, also 0.88 pF on each differential node")
     for name, net in GROUNDED:
         lines += [f"X{name}_{index} {net} vss cap_cmim {UNIT}" for index in range(GROUNDED_UNITS)]
     lines.append("")
     lines += [
-        "* wire",
-        "CWT1 tp vss 30f",
-        "CWT2 tn vss 30f",
-        "CWY1 yp vss 30f",
-        "CWY2 yn vss 30f",
+        "* wire between T and X in the drawn core; the cells carry the wire on T and Y",
+        "CWX1 tp xp 200f",
+        "CWX2 tn xn 200f",
         ".ends",
     ]
     return "\n".join(lines) + "\n"
