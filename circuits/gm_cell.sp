@@ -28,11 +28,20 @@ XCL2 inn d1 cap_cmim w=18u l=18u ; matches XCL1
 XMX1 d2 inp saux vss sg13_lv_nmos w=30u l=0.2u ng=9 ad=4.833p as=4.833p pd=36.233u ps=36.233u ; L = 0.2 um for a Vgs high enough to keep it saturated below the cascode
 XMX2 d1 inn saux vss sg13_lv_nmos w=30u l=0.2u ng=9 ad=4.833p as=4.833p pd=36.233u ps=36.233u ; matches XMX1
 
+* auxiliary tail
+* The auxiliary pair's cubic term falls as 1/T^3 while the main pair's falls as its overdrive rises, so
+* the null needs an auxiliary current nearly constant with temperature where the DAC's rises by 60%
+* from -20 to 85 C. XMK, a short channel in weak inversion off the tail gate, carries a steeply
+* rising current that XMKP1 takes back out of the auxiliary tail. Both parts follow the code.
+XMK kp itail vss vss sg13_lv_nmos w=330u l=0.13u ng=66 ad=47.85p as=47.85p pd=349.14u ps=349.14u ; L = 0.13 um, Vth 0.17 V above the tail mirror's, 37 uA at 27 C
+XMKP0 kp kp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.45p as=1.45p pd=10.58u ps=10.58u ; mirror
+XMKP1 saux kp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.45p as=1.45p pd=10.58u ps=10.58u ; matches XMKP0, into the auxiliary tail
+
 * tails from the DAC
 XMT0 itail itail vss vss sg13_lv_nmos w=24u l=0.5u ng=6 ad=3.48p as=3.48p pd=25.74u ps=25.74u ; unit of every tail, 1.1 uA/um at 27 uA
 XMT1 stail itail vss vss sg13_lv_nmos w=1068u l=0.5u ng=267 ad=155.44p as=155.44p pd=1149.72u ps=1149.72u ; 44.5 units, wide for 0.14 V of headroom
-XMT2 saux itail vss vss sg13_lv_nmos w=36u l=0.5u ng=9 ad=5.8p as=5.8p pd=42.9u ps=42.9u ; 1.5 units
-XMT3 sloss itail vss vss sg13_lv_nmos w=7.2u l=0.5u ng=2 ad=1.044p as=1.044p pd=7.78u ps=7.78u ; 0.3 unit
+XMT2 saux itail vss vss sg13_lv_nmos w=84u l=0.5u ng=21 ad=12.76p as=12.76p pd=94.38u ps=94.38u ; 3.5 units, less XMKP1
+XMT3 sloss itail vss vss sg13_lv_nmos w=6.24u l=0.5u ng=2 ad=0.905p as=0.905p pd=6.82u ps=6.82u ; 0.26 unit
 XMT4 pref itail vss vss sg13_lv_nmos w=7.5u l=0.5u ng=2 ad=1.087p as=1.087p pd=8.08u ps=8.08u ; fixed loads, 0.31 unit
 
 * defined loss: a copy of the main pair with each output on its own gate

@@ -6,14 +6,14 @@ UNIT = "w=13.9u l=13.9u"  # 0.292 pF, the unit of every array
 
 ARRAYS = [
     # name, plus net, minus net, units, reason
-    ("CG", "yp", "yn", 19, "Cg: 5.5 pF, 8.6 pF with the cells and the common-mode load, L = 1.8 uH at 2.18 mS"),
-    ("C1", "tp", "tn", 16, "C1: 4.7 pF, 8.6 pF with the cells and the common-mode load"),
+    ("CG", "yp", "yn", 17, "Cg: 5.0 pF, 8.4 pF with the cells and the common-mode load, L = 1.9 uH at 2.13 mS"),
+    ("C1", "tp", "tn", 16, "C1: 4.7 pF, 8.4 pF with the cells and the common-mode load"),
     ("C3P", "xp", "tp", 13, "C3, positive half: 3.8 pF and 0.2 pF of wire, 2.0 pF differential with its twin"),
     ("C3N", "xn", "tn", 13, "C3, negative half"),
 ]
 
 # Common-mode load of each gyrator node, six units from each side to ground. It keeps the ring
-# through the two cells' common-mode paths 13 dB below one at ff_1p32V_m20C, where the cells'
+# through the two cells' common-mode paths 14 dB below one at ff_1p32V_m20C, where the cells'
 # common-mode gain peaks near 60 MHz.
 GROUNDED = [("CTP", "tp"), ("CTN", "tn"), ("CYP", "yp"), ("CYN", "yn")]
 GROUNDED_UNITS = 6
