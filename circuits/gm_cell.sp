@@ -30,7 +30,7 @@ XMX2 d1 inn saux vss sg13_lv_nmos w=30u l=0.2u ng=9 ad=4.833p as=4.833p pd=36.23
 
 * auxiliary tail
 * The auxiliary pair's cubic term falls as 1/T^3 while the main pair's falls as its overdrive rises, so
-* the null needs an auxiliary current nearly constant with temperature where the DAC's rises by 60%
+* the null needs an auxiliary current nearly constant with temperature where the DAC's rises by 65%
 * from -20 to 85 C. XMK, a short channel in weak inversion off the tail gate, carries a steeply
 * rising current that XMKP1 takes back out of the auxiliary tail. Both parts follow the code.
 XMK kp itail vss vss sg13_lv_nmos w=330u l=0.13u ng=66 ad=47.85p as=47.85p pd=349.14u ps=349.14u ; L = 0.13 um, Vth 0.17 V above the tail mirror's, 37 uA at 27 C
