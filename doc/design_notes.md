@@ -119,3 +119,39 @@ Our first latch bench read the decision 3 ns after the edge. It showed a systema
 ## Lead cannot follow a third stage's lag
 
 The third stage and its load add about 16 degrees of lag at tt, and the three stages' lag spans 8.8 degrees over the corners (`comparator_path`, 35.3 degrees at ff_1p32V_85C to 44.2 at ss_1p08V_m20C). An rppd and MIM lead that grows that fast must keep its zero near 36 MHz, and then it passes only 0.13 to 0.2. The retuned lead gives a path phase of 10.5 to 15.4 degrees over the five corners, with a gain from pins to latch of 7.1 to 9.7. More gain in the stages costs more lead than it gains, and the 0.12 mV row would need about three times the gain, so the latch offset has to be stored or trimmed as well (for example a trim that each decision during auto-zero steps on the second storage), or the fine search repeated with the inputs and sign swapped.
+
+## Gyrator cell's common-mode loop read as positive feedback
+
+The first second-cut cell used a diode-loaded CMFB amplifier. With one cell's CMFB opened, that cell turned an input common-mode step into an output step about 33 times larger through the tail's output conductance, and the other cell, with its loop closed, passed 0.17 of it back, so the `stability` bench measured a loop gain of -37.6 for gm_cell_a at tt. In a one-cell bench the loop had 44 degrees of margin, and the common-mode transfer peaked at 2.3 near 20 MHz. The amplifier now has a mirror load, which brings its DC loop gain to about 80 dB, each output couples onto the trim gates through 3 pF of MIM, and each gyrator node has six grounded units of common-mode load. `stability` gives 84.6 to 86.3 degrees for both cells and a ring margin of 14.1 to 18.6 dB over the five corners (schematic).
+
+## Gyrator cell out of headroom at 1.08 V
+
+With the nodes at 0.71 V, the operating point at tt put the main pair (0.18 V across it against a 0.19 V saturation voltage) and the auxiliary pair (0.05 V) in triode, and at ss_1p08V_85C the PMOS cascode had 0.14 V across it against 0.20 V. The node level is now 0.57 V, the main pair is 0.75 um long, which lowers its Vgs by about 35 mV, the tail and PMOS devices are wider, and the NMOS cascode gate sits a diode's Vgs above the tail node. The pair keeps 15 to 50 mV above saturation at all five corners, and at ss_1p08V_85C the load keeps 0.15 V of margin and its cascode 8 mV.
+
+## Excess phase of the cell
+
+The cell's transconductance lags by 74 ps (9.3 mrad at 20 MHz in a one-cell bench at tt), about -37e-3 of 1/Q for both cells at 40 MHz, from the main pair's channel charge and the cascodes. A 0.5 pF MIM capacitor from each input to the opposite cascode source adds a leading current and brings the lag to zero at tt. The leftover phase follows how far the MIM and the transistor capacitances move apart, +3.7 mrad per cell at ss_1p08V_85C (code 126) and -3.8 mrad at ff_1p32V_m20C (code 0) at 40 MHz. A booster on the NMOS cascode halved the output conductance (8.7 against 16.4 uS differential at tt) but added about 100 ps of delay, so it was not used.
+
+## Q spread over the corners
+
+The Q split at the code nearest 40 MHz, in parts of 1/Q (1e-3), with each node's terms from the one-cell bench and the excess phase per cell. The remainder against `q` is R_X through C3 plus the split's own error.
+
+| Corner (code) | Defined loss | Output conductance | Negative pair | Excess phase per cell | Remainder | Q |
+|---|---|---|---|---|---|---|
+| tt (63) | 11.3 | 6.4 | -5.8 | 0.0 | -1.5 | 44.8 |
+| ss_1p08V_85C (126) | 12.7 | 10.3 | -6.1 | +3.7 | -0.6 | 24.6 |
+| ff_1p32V_m20C (0) | 10.3 | 4.9 | -5.6 | -3.8 | -1.5 | 100 |
+
+The output conductance is twice the budget of 6e-3 for both nodes at tt. It comes from the NMOS side, where the cascode's gm/gds is only 13 and the main pair sits close to saturation. The negative pair cancels a third of the gross loss. `q` gives 43.2 to 47.1 over all codes at tt, 24.6 to 27.1 at ss_1p08V_85C and 96 to 100 at ff_1p32V_m20C (schematic).
+
+## Auxiliary pair's null drifts with temperature
+
+With the auxiliary tail a fixed 1.5 units of the DAC's current, `cell_im3` at tt gave -63.1, -83.1 and -65.9 dBc at -20, 27 and 85 C at 1.089 mA. The main pair's cubic term falls with temperature as its overdrive rises, while the auxiliary pair's falls less, because its current follows the DAC, which rises by about 65% from -20 to 85 C. The current of a 0.13 um device in weak inversion, mirrored off the tail gate, is now taken back out of a 3.5-unit auxiliary tail, which holds the auxiliary current nearly constant with temperature and still lets it follow the code. `cell_im3` at tt then gives -74.7, -73.0 and -72.4 dBc at 1.173 mA. The short device moves with process, though, and at ff_1p32V_85C it leaves only 8 uA in each auxiliary device against 23 uA at tt. A DC-sweep estimate of the cell's own IM3 gives -61.6 dBc at ss_1p08V_85C and -64 dBc at both ff corners, where the plain main pair gives -49, -53 and -58 dBc.
+
+## Wide single-finger devices in the PSP model
+
+A 30 um PMOS drawn as one finger carried 0.7 uA where a 24 um device in five fingers carried 11 uA at the same Vsg, which skewed the cascode bias. Every device of the cell is now split into fingers of 5 um or less.
+
+## Start-up bench held gm_input's CMFB to its reference
+
+With the second-cut cell the `startup` bench at tt first stopped on a logic buffer's inner node (timestep too small at 5.3 us), and with gear steps it then read 5.5 us, never settled. Both gyrator cells settled within 2 mV of their reference by 0.5 us. The band that failed was gm_input's: its CMFB leaves X 34 mV above its reference in normal mode and 56 mV above it in the calibration mode, from the amplifier's finite gain, against a band of 30 mV around the reference. The bench now judges each CMFB against its own final error and reads 99 us when a loop ends more than 100 mV off its reference, which is how the second stable state with X at the supply shows. At tt it then gives 0.30 and 1.37 us for the two ramps (schematic, 3.5 CPU minutes).
