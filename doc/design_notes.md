@@ -155,3 +155,7 @@ A 30 um PMOS drawn as one finger carried 0.7 uA where a 24 um device in five fin
 ## Start-up bench held gm_input's CMFB to its reference
 
 With the second-cut cell the `startup` bench at tt first stopped on a logic buffer's inner node (timestep too small at 5.3 us), and with gear steps it then read 5.5 us, never settled. Both gyrator cells settled within 2 mV of their reference by 0.5 us. The band that failed was gm_input's: its CMFB leaves X 34 mV above its reference in normal mode and 56 mV above it in the calibration mode, from the amplifier's finite gain, against a band of 30 mV around the reference. The bench now judges each CMFB against its own final error and reads 99 us when a loop ends more than 100 mV off its reference, which is how the second stable state with X at the supply shows. At tt it then gives 0.30 and 1.37 us for the two ramps (schematic, 3.5 CPU minutes).
+
+## Extracted core simulated finger by finger
+
+Magic extracts each finger of the drawn core as its own device, about 3,400 PSP instances against about a hundred in the schematic, and the `ac` bench at tt took 3 min 58 s of CPU on the extracted core against 22 s on the schematic. The calibration transient would have grown in proportion. Fingers with the same nets and geometry are exact copies, so layout/combine_fingers.py writes the extraction again with each such group as one instance with m, and the benches simulate that. Dummies with every terminal on one net are dropped, and every capacitance is kept. On the same extraction at tt and a fixed code of 77, the combined netlist gave the same g40 (1.2736), image rejection (31.16 dB) and pole (39.10 MHz) as the finger-by-finger one in 18 s. Summing the fingers into one device with ng instead moved g40 by 5% and the pole by 0.2%, because the PSP model treats the fingers of one device differently from separate devices, so we use m. The kit's mismatch model scales its threshold and mobility terms with m.
