@@ -158,4 +158,4 @@ With the second-cut cell the `startup` bench at tt first stopped on a logic buff
 
 ## Extracted core simulated finger by finger
 
-Magic extracts each finger of the drawn core as its own device, about 3,400 PSP instances against about a hundred in the schematic, and the `ac` bench at tt took 3 min 58 s of CPU on the extracted core against 22 s on the schematic. The calibration transient would have grown in proportion. Fingers with the same nets and geometry are exact copies, so layout/combine_fingers.py writes the extraction again with each such group as one instance with m, and the benches simulate that. Dummies with every terminal on one net are dropped, and every capacitance is kept. On the same extraction at tt and a fixed code of 77, the combined netlist gave the same g40 (1.2736), image rejection (31.16 dB) and pole (39.10 MHz) as the finger-by-finger one in 18 s. Summing the fingers into one device with ng instead moved g40 by 5% and the pole by 0.2%, because the PSP model treats the fingers of one device differently from separate devices, so we use m. The kit's mismatch model scales its threshold and mobility terms with m.
+Magic extracts each finger of the drawn core as its own device, about 3,400 PSP instances against about a hundred in the schematic, and the `ac` bench at tt took 3 min 58 s of CPU on the extracted core against 22 s on the schematic. The calibration transient would have grown in proportion. Fingers with the same nets and geometry are exact copies, so layout/combine_fingers.py writes the extraction again with each such group as one instance with m, and the benches simulate that. Dummies with every terminal on one net are dropped, and every capacitance is kept. On the same extraction at tt and a fixed code of 77, the combined netlist gave the same g40 (1.2736), image rejection (31.16 dB) and pole (39.10 MHz) as the finger-by-finger one in 18 s. Summing the fingers into one device with ng instead moved g40 by 5% and the pole by 0.2%. We did not trace which of the PSP model's finger terms does this, so we use m, which gave identical figures. The kit's mismatch model scales its threshold and mobility terms with m.
