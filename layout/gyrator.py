@@ -2,6 +2,7 @@
 """Gyrator core layout: two mirrored gm_cell beside the unit-capacitor matrix, written to build/gds/gyrator.gds."""
 import argparse
 import itertools
+import math
 import os
 import re
 import sys
@@ -30,22 +31,25 @@ VIA = {name: float(re.search(rf"VIA\s+{layer}\s*{{[^}}]*RPV=([0-9.]+)", ITF.read
 # gm_cell rows, bottom to top: kind, fingers per unit, and the devices of circuits/gm_cell.sp in the
 # row. Sizes and nets come from the netlist. A matched pair (the first two devices, equal in size) is
 # interleaved in common-centroid order with the others in the middle; a large single device is split
-# around the others. Every row gets a dummy at each end. Devices missing here get rows of their own.
+# around the others. A row longer than ROW_LENGTH is folded into as many rows, each with its share of
+# every device in the same order. Every row gets a dummy at each end. Devices missing here get rows
+# of their own.
 CELL_ROWS = [
-    ("nmos", 4, ["XMT1", "XMT0", "XMT2", "XMT3"]),
+    ("nmos", 4, ["XMT1", "XMT0", "XMT2", "XMT3", "XMK"]),
     ("nmos", 2, ["XM1", "XM2"]),
     ("nmos", 3, ["XMX1", "XMX2"]),
-    ("nmos", 2, ["XM3", "XM4"]),
+    ("nmos", 3, ["XM3", "XM4"]),
     ("nmos", 1, ["XML1", "XML2"]),
     ("nmos", 1, ["XMN2", "XMN3"]),
     ("nmos", 1, ["XMN0", "XMN1"]),
-    ("nmos", 1, ["XMI0", "XMI1", "XMI4", "XMR0", "XMT4", "XMA0"]),
+    ("nmos", 1, ["XMI0", "XMI1", "XMI4", "XMR0", "XMT4", "XMA0", "XMQ"]),
     ("nmos", 1, ["XMA1", "XMA2"]),
     ("pmos", 10, ["XMP1", "XMP2", "XMP0"]),
     ("pmos", 8, ["XMC1", "XMC2"]),
     ("pmos", 10, ["XMA5", "XMA6"]),
-    ("pmos", 2, ["XMA3", "XMA4", "XMI2", "XMI3", "XMCR"]),
+    ("pmos", 2, ["XMA3", "XMA4", "XMI2", "XMI3", "XMCR", "XMQP", "XMKP0", "XMKP1"]),
 ]
+ROW_LENGTH = 150.0
 
 # Channel columns, left to right. Quiet bias and supply columns separate the ports, and each half of
 # a pair has neighbours like its twin's.
@@ -63,7 +67,7 @@ GAP = 1.2           # between units in a row
 # same reason.
 UNIT = 13.9
 PITCH = 21.2       # room for two TopVia2 columns on each bottom-plate strip
-COLUMNS = 11
+COLUMNS = 9
 ROWS = "TZTTYTYTTZT"
 LINES = {"T": [("xp", 5), ("tp", 8), ("tn", 8), ("xn", 5)], "Y": [("yp", 10), ("yn", 10)],
          "Z": [("yn", 10), ("yp", 10)]}
@@ -266,7 +270,23 @@ def interleave(count, middle):
     return best[1]
 
 
-def cell_rows(devices):
+def order_units(devices, names, pieces):
+    """One row's units: a pair interleaved around the rest, or a single device split around them."""
+    first = pieces[0]
+    if len(names) > 1 and devices[names[0]][4:] == devices[names[1]][4:]:
+        a, b = pieces[0], pieces[1]
+        middle = [u for piece in pieces[2:] for u in piece]
+        order = interleave(len(a), len(middle))
+        ia, ib = iter(a), iter(b)
+        pair = [next(ia) if first_device else next(ib) for first_device in order]
+        return pair[:len(a)] + middle + pair[len(a):]
+    whole = [u for u in first if u[3] == first[0][3]]
+    rest = [u for u in first if u[3] != first[0][3]] + [u for piece in pieces[1:] for u in piece]
+    half = len(whole) // 2 if rest and len(whole) > 1 else len(whole)
+    return whole[:half] + rest + whole[half:]
+
+
+def cell_rows(kit, devices):
     """Each row's kind and units, dummies at both ends, from CELL_ROWS and the netlist."""
     table = [(kind, fingers, [d for d in names if d in devices]) for kind, fingers, names in CELL_ROWS]
     listed = {d for _, _, names in table for d in names}
@@ -281,23 +301,12 @@ def cell_rows(devices):
             continue
         assert all(devices[d][0] == kind for d in names), f"a {kind} row holds another kind: {names}"
         pieces = [split(devices[d], min(fingers, devices[d][6])) for d in names]
-        first = pieces[0]
-        paired = len(names) > 1 and devices[names[0]][4:] == devices[names[1]][4:]
-        if paired:
-            a, b = pieces[0], pieces[1]
-            middle = [u for piece in pieces[2:] for u in piece]
-            order = interleave(len(a), len(middle))
-            ia, ib = iter(a), iter(b)
-            pair = [next(ia) if first_device else next(ib) for first_device in order]
-            units = pair[:len(a)] + middle + pair[len(a):]
-        else:
-            whole = [u for u in first if u[3] == first[0][3]]
-            rest = [u for u in first if u[3] != first[0][3]] + [u for piece in pieces[1:] for u in piece]
-            half = len(whole) // 2 if rest and len(whole) > 1 else len(whole)
-            units = whole[:half] + rest + whole[half:]
+        folds = math.ceil(row_width(kit, kind, [u for piece in pieces for u in piece]) / ROW_LENGTH)
         tie = "vss" if kind == "nmos" else "vdd"
-        dummy = (tie, tie, tie, first[0][3])
-        rows.append((kind, [dummy] + units + [dummy]))
+        dummy = (tie, tie, tie, pieces[0][0][3])
+        for fold in range(folds):
+            share = [piece[len(piece) * fold // folds:len(piece) * (fold + 1) // folds] for piece in pieces]
+            rows.append((kind, [dummy] + order_units(devices, names, share) + [dummy]))
     placed = [u for _, units in rows for u in units[1:-1]]
     assert len(placed) == sum(len(split(d, min(f, d[6]))) for kind, f, names in table for d in map(devices.get, names))
     return rows
@@ -366,7 +375,7 @@ def draw_cell(layout, kit, ports):
     cell = layout.create_cell("gm_cell")
     canvas = Canvas(layout, cell)
     devices, resistors, caps = cell_devices()
-    rows = cell_rows(devices)
+    rows = cell_rows(kit, devices)
     channel = cell_nets(ports, rows, resistors, caps)
     tracks, wells, tie_reach = [], [], 0.0
 
@@ -404,13 +413,16 @@ def draw_cell(layout, kit, ports):
     tracks += [(n, ty, block, x) for n, ty in (*low_y.items(), *high_y.items())]
     height = max(high_y.values()) + 1.0
 
-    # the capacitors stack over the channel from the bottom, and the stubs to the trunks leave above them
+    # the stubs to the trunks leave halfway up, and the capacitors stack over the channel around them
+    stubs = snap(height / 2 - len(STUB_PORTS) * (STUB + 2.0) / 2)
+    stub_y = {port: stubs + STUB / 2 + i * (STUB + 2.0) for i, port in enumerate(STUB_PORTS)}
     cap_y, y = [], 6.0
     for _, _, _, side in caps:
+        if y < stubs + len(STUB_PORTS) * (STUB + 2.0) and y + side + 2.0 > stubs:
+            y = stubs + len(STUB_PORTS) * (STUB + 2.0) + 4.0
         cap_y.append(y)
         y += side + 6.0
-    stub_y = {port: y + STUB / 2 + i * (STUB + 2.0) for i, port in enumerate(STUB_PORTS)}
-    height = max(height, max(stub_y.values()) + STUB / 2 + 1.0)
+    height = max(height, y - 5.0)
 
     # A net that only joins transistors gets its column over its own rows, so its tracks end with the
     # rows. The others run to the channel, a column each, only as long as what they join.
@@ -639,8 +651,13 @@ def draw_top(canvas, kit, layout):
             x0, x1 = trunk(net, side)
             joints[net, (ya + yb) / 2, (x0 + x1) / 2] = canvas.vias("tv2", x0 + 0.6, ya + 0.6, x1 - 0.6, yb - 0.6, 0.9, 1.06)
 
-    # supplies: both cells' columns run down to bars under the matrix
-    for net, y in (("vss", -7.5), ("vdd", -13.0)):
+    # supplies: both cells' columns run down to bars under the matrix and the cells, and the matrix's
+    # vss columns follow
+    floor = min(bottom, cell_y)
+    for c in (-(COLUMNS // 2) - 1, COLUMNS // 2 + 1):
+        x = c * PITCH + UNIT / 2
+        canvas.box("m4", x + 0.4, floor - 9.0, x + 2.0, bottom - 8.0)
+    for net, y in (("vss", floor - 7.5), ("vdd", floor - 13.0)):
         column = cell_x + columns[net]
         for side in (1, -1):
             canvas.box("m3", side * column - 0.13, y - 1.5, side * column + 0.13, cell_y + 1.0)
