@@ -101,10 +101,4 @@ XMA4 pc pa vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=
 XCP1 outp pc cap_cmim w=45u l=45u ; 3 pF, two thirds of it reach the trim gates
 XCP2 outn pc cap_cmim w=45u l=45u ; matches XCP1
 
-* wire
-CW1 outp vss 400f
-CW2 outn vss 400f
-CW3 stail vss 5f
-CW4 d1 vss 5f
-CW5 d2 vss 5f
 .ends

@@ -47,12 +47,7 @@ def netlist():
     for name, net in GROUNDED:
         lines += [f"X{name}_{index} {net} vss cap_cmim {UNIT}" for index in range(GROUNDED_UNITS)]
     lines.append("")
-    lines += [
-        "* wire between T and X in the drawn core; the cells carry the wire on T and Y",
-        "CWX1 tp xp 200f",
-        "CWX2 tn xn 200f",
-        ".ends",
-    ]
+    lines.append(".ends")
     return "\n".join(lines) + "\n"
 
 

@@ -78,6 +78,13 @@ TRUNK_GAP = 5.0
 STUB = 28.0        # tall for the Via3 column on the cell's 0.26 um port, under the 30 um slit width
 STUB_PORTS = ["inp", "inn", "outp", "outn"]
 
+# Phase-lead capacitors of the cell whose drawn twins get extra coupling. The wiring on the cascode
+# sources adds delay that the schematic does not carry, and it raised the extracted Q by about a
+# fifth, so each input gets a plate stack onto the opposite cascode source beside its own pair's
+# row, which adds to the MIM's lead. LEAD_AREA is per stack and was set from the extraction.
+LEAD = ["XCL1", "XCL2"]
+LEAD_AREA = 450.0
+
 
 # netlists
 
@@ -222,7 +229,7 @@ def track_order(nets, order):
     tracks = []
     for index, (plus, _) in enumerate(pairs):
         tracks += [plus] + [None] * (index < len(pairs) - 1)
-    tracks += supply
+    tracks += [None] * bool(pairs and supply) + supply + [None] * bool(pairs and supply)
     for index, (_, minus) in reversed(list(enumerate(pairs))):
         tracks += [None] * (index < len(pairs) - 1) + [minus]
     return tracks + [None] * bool(tracks and others) + others
@@ -382,9 +389,11 @@ def draw_cell(layout, kit, ports):
     # transistor rows, ending on one edge next to the channel, so the short rows' tracks stay short
     right = max(row_width(kit, *row) for row in rows)
     y = 0.5
+    spans = []
     for index, (kind, units) in enumerate(rows):
         row, top, start, distance = draw_row(canvas, kit, y, kind, units, channel, right)
         tracks += row
+        spans.append((y, top, start, row))
         tie_reach = max(tie_reach, distance)
         if kind == "pmos":
             wells.append((y - 0.5, top + 0.3, start))
@@ -392,6 +401,7 @@ def draw_cell(layout, kit, ports):
         y = top + 0.4 + (2.0 if following != kind else 0.0)
     if wells:
         canvas.box("nwell", min(w[2] for w in wells) - 1.0, min(w[0] for w in wells), right + 1.0, max(w[1] for w in wells))
+    draw_leads(canvas, caps, spans)
 
     # resistors, upright, their pads run down or up to the tracks
     y += 1.0
@@ -466,6 +476,45 @@ def draw_cell(layout, kit, ports):
         canvas.via("tv1", tab, y - 2.5, 0.42)
         canvas.stack(tab, y - 2.5)
     return cell, columns, height, stub_y, tie_reach
+
+
+def draw_leads(canvas, caps, spans):
+    """For each LEAD capacitor, a stack of Metal3 and Metal5 on its top net around Metal4 on its
+    bottom net, left of the first row whose tracks hold both nets. Each fills its row's height, and
+    all have the same area."""
+    stacks = []
+    for name, top, bottom, _ in caps:
+        if name not in LEAD:
+            continue
+        for row_y, row_top, start, row in spans:
+            ys = {net: ty for net, ty, _, _ in row}
+            if top in ys and bottom in ys and all(row_y != used[0] for used in stacks):
+                stacks.append((row_y, row_top, start, top, bottom, ys[top], ys[bottom]))
+                break
+        else:
+            raise SystemExit(f"no row holds both nets of {name}")
+    for row_y, row_top, start, top, bottom, top_y, bottom_y in stacks:
+        y0, y1 = snap(row_y + 0.5), snap(row_top - 0.5)
+        x1 = snap(start - 2.0)
+        x0 = x1 - snap(LEAD_AREA / (y1 - y0))
+        assert x0 > 0.0, "the lead stack runs out of the cell"
+        assert y0 < min(top_y, bottom_y) - 0.5 and max(top_y, bottom_y) + 0.5 < y1
+
+        # top net: its track runs in under the Metal3 plate, and an island of Metal4 joins Metal5
+        canvas.box("m2", x0 + 0.5, top_y - 0.1, start, top_y + 0.1)
+        canvas.via("v2", x0 + 0.8, top_y)
+        canvas.box("m3", x0, y0, x1 - 2.5, y1)
+        canvas.box("m4", x0, y0, x0 + 1.8, y1)
+        canvas.vias("v3", x0 + 0.3, y0 + 0.3, x0 + 1.5, y1 - 0.3, 0.19, 0.29)
+        canvas.vias("v4", x0 + 0.3, y0 + 0.3, x0 + 1.5, y1 - 0.3, 0.19, 0.29)
+        canvas.box("m5", x0, y0, x1, y1)
+
+        # bottom net: an island of Metal3 at the track's end up to the Metal4 plate
+        canvas.box("m2", x1 - 1.2, bottom_y - 0.1, start, bottom_y + 0.1)
+        canvas.via("v2", x1 - 0.9, bottom_y)
+        canvas.box("m3", x1 - 1.8, bottom_y - 0.6, x1, bottom_y + 0.6)
+        canvas.vias("v3", x1 - 1.5, bottom_y - 0.3, x1 - 0.3, bottom_y + 0.3, 0.19, 0.29)
+        canvas.box("m4", x0 + 2.5, y0, x1, y1)
 
 
 # capacitor matrix
@@ -704,17 +753,6 @@ def report(arrays, placed, terminals, stubs, joints, tie_reach, top):
                   f"to the plate {plate:.3f} ohm")
 
 
-def write_schematic():
-    """The LVS schematic: circuits/gyrator.sp and gm_cell.sp without their estimated wire loads,
-    which the drawn wiring replaces and which no layout can match."""
-    folder = ROOT / "build/schematic"
-    folder.mkdir(parents=True, exist_ok=True)
-    for name in ("gyrator.sp", "gm_cell.sp"):
-        lines = (ROOT / "circuits" / name).read_text().splitlines()
-        kept = [line for line in lines if not (line[:1] in "Cc" and len(line.split()) == 4)]
-        (folder / name).write_text("\n".join(kept) + "\n")
-
-
 def wire_loads(netlist):
     """The extracted wiring capacitance of the gyrator's nodes, from signoff's netlist."""
     nodes = ("tp", "tn", "yp", "yn", "xp", "xn")
@@ -737,23 +775,9 @@ def wire_loads(netlist):
           f"tn-yp {femto('tn', 'yp'):.0f}, tn-yn {femto('tn', 'yn'):.0f} fF")
 
 
-def picture(gds, png):
-    view = pya.LayoutView()
-    view.load_layout(gds, True)
-    view.load_layer_props(str(KLAYOUT.parent / "tech/sg13g2.lyp"))
-    for layer in view.each_layer():
-        if layer.source_layer == 63 or layer.source_datatype == LABEL:
-            layer.visible = False
-    view.set_config("background-color", "#ffffff")
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(png, 960, 520)
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--gds", default=str(ROOT / "build/gds/gyrator.gds"))
-    parser.add_argument("--png", help="also draw the layout into this picture")
     parser.add_argument("--wires", metavar="NETLIST", help="only print the wiring capacitance of an extracted netlist")
     args = parser.parse_args()
     if args.wires:
@@ -766,9 +790,6 @@ def main():
     drawn = draw_top(Canvas(layout, top), Kit(layout), layout)
     Path(args.gds).parent.mkdir(parents=True, exist_ok=True)
     layout.write(args.gds)
-    write_schematic()
-    if args.png:
-        picture(args.gds, args.png)
     report(*drawn, top)
 
 
