@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl calibration test pytest signoff pending crossings layout
+.PHONY: all rtl calibration test pytest signoff pending crossings layout picture
 
 all: calibration
 
@@ -16,6 +16,10 @@ rtl: build/rtl/search.vvp
 # the gyrator core's GDS, which signoff/gyrator.toml checks and signoff/caunif.toml simulates
 layout:
 	$${PYTHON_EXE:-python3} layout/gyrator.py
+
+# its picture in doc/, committed
+picture: layout
+	$${PYTHON_EXE:-python3} layout/picture.py
 
 calibration: rtl
 	$(SIGNOFF) sim signoff/caunif.toml calibration --corner tt

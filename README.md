@@ -79,9 +79,10 @@ make test   # what .ci/run runs: the Python tests, signoff run on each configura
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit per block, and `caunif.sp`, the top level; `gyrator.sp` is typed out by `gyrator.py` |
+| `layout/` | the gyrator core's KLayout script (`make layout`) and the script that draws its picture (`make picture`) |
 | `rtl/` | the search logic and its wrapper for `d_cosim` |
 | `benches/` | ngspice decks, the shared bench fixture and trim search, and the logic bench script |
 | `caunif/` | Python: the calibration and stability benches, and the measurements they and the decks use |
 | `tests/` | pytest tests of the measurements, and the logic's Icarus testbench |
 | `signoff/` | `caunif.toml`, the locked limits it includes, and `pending`, the open items |
-| `doc/` | the design review table and the design notes |
+| `doc/` | the design review table, the design notes and the picture of the gyrator core's layout |
