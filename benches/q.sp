@@ -9,6 +9,10 @@ Itank xdut.tn xdut.tp dc 0 ac 1
 * Every operating point falls back to gmin stepping, so it starts there.
 .options klu noopiter
 
+* Only the tank's nodes are kept. With every node of the extracted core saved, the 128 analyses
+* outgrew the machine's memory.
+.save v(xdut.tp) v(xdut.tn)
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -6,10 +6,10 @@ UNIT = "w=13.9u l=13.9u"  # 0.292 pF, the unit of every array
 
 ARRAYS = [
     # name, plus net, minus net, units, reason
-    ("CG", "yp", "yn", 17, "Cg: 5.0 pF, 8.4 pF with the cells and the common-mode load, L = 1.9 uH at 2.13 mS"),
-    ("C1", "tp", "tn", 16, "C1: 4.7 pF, 8.4 pF with the cells and the common-mode load"),
-    ("C3P", "xp", "tp", 13, "C3, positive half: 3.8 pF and 0.2 pF of wire, 2.0 pF differential with its twin"),
-    ("C3N", "xn", "tn", 13, "C3, negative half"),
+    ("CG", "yp", "yn", 13, "Cg: 3.8 pF, sized with the drawn wiring on Y (about 0.54 pF across), so the extracted core trims to code 60 at tt"),
+    ("C1", "tp", "tn", 16, "C1: 4.7 pF, and about 0.65 pF of drawn wiring across T"),
+    ("C3P", "xp", "tp", 16, "C3, positive half: 4.7 pF and 0.12 pF of wire, so the extracted pole sits at 39.9 MHz with the notch on 36 MHz"),
+    ("C3N", "xn", "tn", 16, "C3, negative half"),
 ]
 
 # Common-mode load of each gyrator node, six units from each side to ground. It keeps the ring

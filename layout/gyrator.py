@@ -561,6 +561,7 @@ def assign_units(arrays):
             if left:
                 need[name] -= 2
     assert not any(need.values()), f"units left over: {need}"
+    placed.setdefault((0, 0), "dummy")
     return placed
 
 
