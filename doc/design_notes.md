@@ -78,7 +78,7 @@ Each ohm in series with C1 or Cg adds 2.5e-3 to 1/Q, and the capacitance-only ex
 - Trunks of 20 and 28 um took the worst figure only from 0.77 to 0.66 and 0.69 Ohm, because the stubs grow with the wider trunk field and the lines stay as they are. The 10 um trunks were kept.
 - The printed figure left out the vias. Counted with the kit's via resistances, the same drawing gives 0.80 to 1.45 Ohm, mostly from the single column of Via3 on each cell's 0.26 um Metal3 port (about 0.27 Ohm for a 16 um stub) and the single TopVia2 column on each bottom-plate strip (up to 0.55 Ohm). A unit pitch of 21.2 um, which gives each strip two TopVia2 columns, and 28 um stubs bring it to 0.60 to 1.15 Ohm. Stubs of 40 um break the kit's 30 um slit width on Metal4 and Metal5.
 
-A row-bus matrix of stacked top metals was worked out on paper and does not reach the rule either. The cell's port would need about 430 um of Metal3 column for 0.01 Ohm of Via3, buses on both top metals cannot cross once each port lands once per side, and a 15-unit array cannot be centred on an even number of rows. The rule needs a new floorplan of the core, with wide port plates above the cells and half-rows fed from each side, and it stays on the pending list with the figure of 0.60 to 1.15 Ohm.
+A row-bus matrix of stacked top metals was worked out on paper and does not reach the rule either. The cell's port would need about 430 um of Metal3 column for 0.01 Ohm of Via3, buses on both top metals cannot cross once each port lands once per side, and a 15-unit array cannot be centred on an even number of rows. The rule needs a new floorplan of the core, with wide port plates above the cells and half-rows fed from each side, and it stays a listed miss. With the arrays resized for the drawn wiring (below) the layout script prints 0.74 to 1.14 Ohm per side.
 
 ## DAC span against the corners
 
@@ -155,3 +155,37 @@ A 30 um PMOS drawn as one finger carried 0.7 uA where a 24 um device in five fin
 ## Start-up bench held gm_input's CMFB to its reference
 
 With the second-cut cell the `startup` bench at tt first stopped on a logic buffer's inner node (timestep too small at 5.3 us), and with gear steps it then read 5.5 us, never settled. Both gyrator cells settled within 2 mV of their reference by 0.5 us. The band that failed was gm_input's: its CMFB leaves X 34 mV above its reference in normal mode and 56 mV above it in the calibration mode, from the amplifier's finite gain, against a band of 30 mV around the reference. The bench now judges each CMFB against its own final error and reads 99 us when a loop ends more than 100 mV off its reference, which is how the second stable state with X at the supply shows. At tt it then gives 0.30 and 1.37 us for the two ramps (schematic, 3.5 CPU minutes).
+
+## Wiring of the drawn core three times the estimate
+
+The schematic carried 400 fF from each cell output to ground, which is 200 fF across T and across Y, and 200 fF from T to X. Those loads are gone from circuits/gm_cell.sp and circuits/gyrator.sp now that every bench simulates the extracted core. The extraction of the first complete drawing gives far more across the nodes:
+
+| Node | Across the pair | To ground, each side | Other |
+|---|---|---|---|
+| T | 337 fF | 430 fF | 126 to 161 fF to the other cell's load cascode sources |
+| Y | 283 fF | 380 fF | the same on the first cell |
+| X | 68 fF | 190 to 210 fF | 173 fF from tp to xp, 54 fF from tp to xn |
+
+Taken differentially that is about 0.65 pF on T and 0.54 pF on Y. The ground part matches the estimate, so the common-mode load stays at six units. The extra capacitance across T lowers C3/C1, and the load at X pulls the pole down further. With the old arrays `ac` at tt trimmed to code 77 on the extracted core against 50 on the schematic without wire loads, and the pole, scaled to a notch on 36 MHz, sat at 39.19 MHz against 39.88 MHz. The gain at 40 MHz fell to 2.1 dB and the image rejection to 31.2 dB.
+
+The arrays are resized in circuits/gyrator.py for the drawn wiring: C3 has 16 units per side instead of 13, Cg has 13 instead of 17, and C1 stays at 16. `ac` at tt on the extracted core then gives code 60, the pole at 39.93 MHz for a notch on 36 MHz, 37.4 dB of rejection and 6.7 dB of gain. Cg at 14 units would put the code near 66. The schematic now lacks the wiring, so `ac --schematic` at tt trims to code 35 with the pole at 40.75 MHz, 35.2 dB and 3.0 dB. Schematic runs of the core no longer stand for the drawn one.
+
+## Extracted Q raised by the cascode-source wiring
+
+On the first complete drawing the extracted core's Q at tt was about a quarter higher than the schematic's. We ran the `gyrator_core` deck at tt on the extracted netlist with groups of its wiring capacitors taken out:
+
+| Netlist | f0 | Q |
+|---|---|---|
+| schematic | 37.52 MHz | 47.4 |
+| extracted | 34.56 MHz | 59.6 |
+| extracted, no wiring capacitance | 37.45 MHz | 49.8 |
+| extracted, without the wiring on the cascode sources d1, d2 and vcasc | 34.57 MHz | 52.1 |
+| extracted, without the 45 fF from each cascode source to ground | 34.56 MHz | 54.5 |
+
+The wiring on T and Y moves f0 but hardly Q. The wiring on the cascode sources delays the pair's current, and the delay shows as negative loss, which the phase-lead capacitors XCL1 and XCL2 were not sized for. Most of it came from the M2 tracks of d1 and d2, which ran next to the vss track at minimum spacing in the three rows that carry them. An empty track on each side of the supply track halves that capacitance to 23 to 25 fF, and Q fell to 57.2. The rest is taken out by a stack of Metal3 and Metal5 on each input around Metal4 on the opposite cascode source, drawn beside the main and the auxiliary pairs' rows. Each stack of 450 um2 adds 57 to 60 fF to the MIM's 0.5 pF of lead, and the extracted core then gives Q of 48.5. With the resized arrays `gyrator_core` at tt gives 48.2 extracted and 47.0 on the schematic. Over all codes `q` at tt gives 44.5 to 51.5 on the extracted core and 43.9 to 47.6 on the schematic, at most 8.1% apart at the same code (code 0). At the trimmed codes, where T resonates near 40 MHz, it gives 47.4 extracted (code 60) and 46.4 on the schematic (code 35).
+
+The two stacks sit in rows of different height, so their extracted values differ by 2.6 fF. The cells' two halves also differ in their wiring. The minus output couples 161 fF into its load cascode source against 126 fF on the plus side, because the drain and source strips of the devices on the far tracks run side by side for longer. That leaves tp and yn 50 to 65 fF heavier than tn and yp, under 1% of the node. It converts a little common mode into the difference, and we have left it as it is.
+
+## q bench out of memory on the extracted core
+
+The first `q` run at tt on the extracted core was killed by the kernel after 105 codes and 27 minutes, with ngspice at 19.6 GB. The deck kept every node of the 3,575 extracted transistors for each of its 128 analyses. It now saves only tp and tn, stays near 0.3 GB and takes 23 minutes at tt. Up to code 105 the killed run had given Q from 64.0 at code 0 to 55.3, against 43.3 to 47.0 on the schematic.
