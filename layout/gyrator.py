@@ -222,7 +222,8 @@ class Kit:
 
 def track_order(nets, order):
     """Tracks of a row: each pair straddles the supply so both halves see the same neighbours, with an
-    empty track between pairs and before the other nets."""
+    empty track between pairs, on each side of the supply and before the other nets. The gaps at the
+    supply keep the cascode sources' capacitance down."""
     pairs = [pair for pair in PAIRS if set(pair) <= nets]
     supply = [net for net in ("vss", "vdd") if net in nets]
     others = sorted(nets - {n for pair in pairs for n in pair} - set(supply), key=order.index)
