@@ -170,6 +170,8 @@ Taken differentially that is about 0.65 pF on T and 0.54 pF on Y. The ground par
 
 The arrays are resized in circuits/gyrator.py for the drawn wiring: C3 has 16 units per side instead of 13, Cg has 13 instead of 17, and C1 stays at 16. `ac` at tt on the extracted core then gives code 60, the pole at 39.93 MHz for a notch on 36 MHz, 37.4 dB of rejection and 6.7 dB of gain. Cg at 14 units would put the code near 66. The schematic now lacks the wiring, so `ac --schematic` at tt trims to code 35 with the pole at 40.75 MHz, 35.2 dB and 3.0 dB. Schematic runs of the core no longer stand for the drawn one.
 
+At the extremes the extracted core keeps the old arrays' spread. `ac` at ff_1p32V_m20C trims to code 2 with 45.6 dB and 8.8 dB. At ss_1p08V_85C even code 127 leaves the pole under 36 MHz, so the pilot never falls between notch and pole, every trial reads as lagging and the search ends at code 0 with -1.4 dB. The schematic there ends at code 127 with the notch at 35 MHz and 20.9 dB. Both follow from the cell's gm at that corner, which the DAC span does not cover (see the DAC span against the corners above).
+
 ## Extracted Q raised by the cascode-source wiring
 
 On the first complete drawing the extracted core's Q at tt was about a quarter higher than the schematic's. We ran the `gyrator_core` deck at tt on the extracted netlist with groups of its wiring capacitors taken out:
