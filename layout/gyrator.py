@@ -2,6 +2,7 @@
 """Gyrator core layout: two mirrored gm_cell beside the unit-capacitor matrix, written to build/gds/gyrator.gds."""
 import argparse
 import itertools
+import math
 import os
 import re
 import sys
@@ -30,22 +31,25 @@ VIA = {name: float(re.search(rf"VIA\s+{layer}\s*{{[^}}]*RPV=([0-9.]+)", ITF.read
 # gm_cell rows, bottom to top: kind, fingers per unit, and the devices of circuits/gm_cell.sp in the
 # row. Sizes and nets come from the netlist. A matched pair (the first two devices, equal in size) is
 # interleaved in common-centroid order with the others in the middle; a large single device is split
-# around the others. Every row gets a dummy at each end. Devices missing here get rows of their own.
+# around the others. A row longer than ROW_LENGTH is folded into as many rows, each with its share of
+# every device in the same order. Every row gets a dummy at each end. Devices missing here get rows
+# of their own.
 CELL_ROWS = [
-    ("nmos", 4, ["XMT1", "XMT0", "XMT2", "XMT3"]),
+    ("nmos", 4, ["XMT1", "XMT0", "XMT2", "XMT3", "XMK"]),
     ("nmos", 2, ["XM1", "XM2"]),
     ("nmos", 3, ["XMX1", "XMX2"]),
-    ("nmos", 2, ["XM3", "XM4"]),
+    ("nmos", 3, ["XM3", "XM4"]),
     ("nmos", 1, ["XML1", "XML2"]),
     ("nmos", 1, ["XMN2", "XMN3"]),
     ("nmos", 1, ["XMN0", "XMN1"]),
-    ("nmos", 1, ["XMI0", "XMI1", "XMI4", "XMR0", "XMT4", "XMA0"]),
+    ("nmos", 1, ["XMI0", "XMI1", "XMI4", "XMR0", "XMT4", "XMA0", "XMQ"]),
     ("nmos", 1, ["XMA1", "XMA2"]),
     ("pmos", 10, ["XMP1", "XMP2", "XMP0"]),
     ("pmos", 8, ["XMC1", "XMC2"]),
     ("pmos", 10, ["XMA5", "XMA6"]),
-    ("pmos", 2, ["XMA3", "XMA4", "XMI2", "XMI3", "XMCR"]),
+    ("pmos", 2, ["XMA3", "XMA4", "XMI2", "XMI3", "XMCR", "XMQP", "XMKP0", "XMKP1"]),
 ]
+ROW_LENGTH = 150.0
 
 # Channel columns, left to right. Quiet bias and supply columns separate the ports, and each half of
 # a pair has neighbours like its twin's.
@@ -63,7 +67,7 @@ GAP = 1.2           # between units in a row
 # same reason.
 UNIT = 13.9
 PITCH = 21.2       # room for two TopVia2 columns on each bottom-plate strip
-COLUMNS = 11
+COLUMNS = 9
 ROWS = "TZTTYTYTTZT"
 LINES = {"T": [("xp", 5), ("tp", 8), ("tn", 8), ("xn", 5)], "Y": [("yp", 10), ("yn", 10)],
          "Z": [("yn", 10), ("yp", 10)]}
@@ -73,6 +77,13 @@ TRUNK_ORDER = ["tp", "tn", "yp", "yn", "xp", "xn"]     # outermost first
 TRUNK_GAP = 5.0
 STUB = 28.0        # tall for the Via3 column on the cell's 0.26 um port, under the 30 um slit width
 STUB_PORTS = ["inp", "inn", "outp", "outn"]
+
+# Phase-lead capacitors of the cell whose drawn twins get extra coupling. The wiring on the cascode
+# sources adds delay that the schematic does not carry, and it raised the extracted Q by about a
+# fifth, so each input gets a plate stack onto the opposite cascode source beside its own pair's
+# row, which adds to the MIM's lead. LEAD_AREA is per stack and was set from the extraction.
+LEAD = ["XCL1", "XCL2"]
+LEAD_AREA = 450.0
 
 
 # netlists
@@ -211,14 +222,15 @@ class Kit:
 
 def track_order(nets, order):
     """Tracks of a row: each pair straddles the supply so both halves see the same neighbours, with an
-    empty track between pairs and before the other nets."""
+    empty track between pairs, on each side of the supply and before the other nets. The gaps at the
+    supply keep the cascode sources' capacitance down."""
     pairs = [pair for pair in PAIRS if set(pair) <= nets]
     supply = [net for net in ("vss", "vdd") if net in nets]
     others = sorted(nets - {n for pair in pairs for n in pair} - set(supply), key=order.index)
     tracks = []
     for index, (plus, _) in enumerate(pairs):
         tracks += [plus] + [None] * (index < len(pairs) - 1)
-    tracks += supply
+    tracks += [None] * bool(pairs and supply) + supply + [None] * bool(pairs and supply)
     for index, (_, minus) in reversed(list(enumerate(pairs))):
         tracks += [None] * (index < len(pairs) - 1) + [minus]
     return tracks + [None] * bool(tracks and others) + others
@@ -266,7 +278,23 @@ def interleave(count, middle):
     return best[1]
 
 
-def cell_rows(devices):
+def order_units(devices, names, pieces):
+    """One row's units: a pair interleaved around the rest, or a single device split around them."""
+    first = pieces[0]
+    if len(names) > 1 and devices[names[0]][4:] == devices[names[1]][4:]:
+        a, b = pieces[0], pieces[1]
+        middle = [u for piece in pieces[2:] for u in piece]
+        order = interleave(len(a), len(middle))
+        ia, ib = iter(a), iter(b)
+        pair = [next(ia) if first_device else next(ib) for first_device in order]
+        return pair[:len(a)] + middle + pair[len(a):]
+    whole = [u for u in first if u[3] == first[0][3]]
+    rest = [u for u in first if u[3] != first[0][3]] + [u for piece in pieces[1:] for u in piece]
+    half = len(whole) // 2 if rest and len(whole) > 1 else len(whole)
+    return whole[:half] + rest + whole[half:]
+
+
+def cell_rows(kit, devices):
     """Each row's kind and units, dummies at both ends, from CELL_ROWS and the netlist."""
     table = [(kind, fingers, [d for d in names if d in devices]) for kind, fingers, names in CELL_ROWS]
     listed = {d for _, _, names in table for d in names}
@@ -281,23 +309,12 @@ def cell_rows(devices):
             continue
         assert all(devices[d][0] == kind for d in names), f"a {kind} row holds another kind: {names}"
         pieces = [split(devices[d], min(fingers, devices[d][6])) for d in names]
-        first = pieces[0]
-        paired = len(names) > 1 and devices[names[0]][4:] == devices[names[1]][4:]
-        if paired:
-            a, b = pieces[0], pieces[1]
-            middle = [u for piece in pieces[2:] for u in piece]
-            order = interleave(len(a), len(middle))
-            ia, ib = iter(a), iter(b)
-            pair = [next(ia) if first_device else next(ib) for first_device in order]
-            units = pair[:len(a)] + middle + pair[len(a):]
-        else:
-            whole = [u for u in first if u[3] == first[0][3]]
-            rest = [u for u in first if u[3] != first[0][3]] + [u for piece in pieces[1:] for u in piece]
-            half = len(whole) // 2 if rest and len(whole) > 1 else len(whole)
-            units = whole[:half] + rest + whole[half:]
+        folds = math.ceil(row_width(kit, kind, [u for piece in pieces for u in piece]) / ROW_LENGTH)
         tie = "vss" if kind == "nmos" else "vdd"
-        dummy = (tie, tie, tie, first[0][3])
-        rows.append((kind, [dummy] + units + [dummy]))
+        dummy = (tie, tie, tie, pieces[0][0][3])
+        for fold in range(folds):
+            share = [piece[len(piece) * fold // folds:len(piece) * (fold + 1) // folds] for piece in pieces]
+            rows.append((kind, [dummy] + order_units(devices, names, share) + [dummy]))
     placed = [u for _, units in rows for u in units[1:-1]]
     assert len(placed) == sum(len(split(d, min(f, d[6]))) for kind, f, names in table for d in map(devices.get, names))
     return rows
@@ -366,16 +383,18 @@ def draw_cell(layout, kit, ports):
     cell = layout.create_cell("gm_cell")
     canvas = Canvas(layout, cell)
     devices, resistors, caps = cell_devices()
-    rows = cell_rows(devices)
+    rows = cell_rows(kit, devices)
     channel = cell_nets(ports, rows, resistors, caps)
     tracks, wells, tie_reach = [], [], 0.0
 
     # transistor rows, ending on one edge next to the channel, so the short rows' tracks stay short
     right = max(row_width(kit, *row) for row in rows)
     y = 0.5
+    spans = []
     for index, (kind, units) in enumerate(rows):
         row, top, start, distance = draw_row(canvas, kit, y, kind, units, channel, right)
         tracks += row
+        spans.append((y, top, start, row))
         tie_reach = max(tie_reach, distance)
         if kind == "pmos":
             wells.append((y - 0.5, top + 0.3, start))
@@ -383,6 +402,7 @@ def draw_cell(layout, kit, ports):
         y = top + 0.4 + (2.0 if following != kind else 0.0)
     if wells:
         canvas.box("nwell", min(w[2] for w in wells) - 1.0, min(w[0] for w in wells), right + 1.0, max(w[1] for w in wells))
+    draw_leads(canvas, caps, spans)
 
     # resistors, upright, their pads run down or up to the tracks
     y += 1.0
@@ -404,13 +424,16 @@ def draw_cell(layout, kit, ports):
     tracks += [(n, ty, block, x) for n, ty in (*low_y.items(), *high_y.items())]
     height = max(high_y.values()) + 1.0
 
-    # the capacitors stack over the channel from the bottom, and the stubs to the trunks leave above them
+    # the stubs to the trunks leave halfway up, and the capacitors stack over the channel around them
+    stubs = snap(height / 2 - len(STUB_PORTS) * (STUB + 2.0) / 2)
+    stub_y = {port: stubs + STUB / 2 + i * (STUB + 2.0) for i, port in enumerate(STUB_PORTS)}
     cap_y, y = [], 6.0
     for _, _, _, side in caps:
+        if y < stubs + len(STUB_PORTS) * (STUB + 2.0) and y + side + 2.0 > stubs:
+            y = stubs + len(STUB_PORTS) * (STUB + 2.0) + 4.0
         cap_y.append(y)
         y += side + 6.0
-    stub_y = {port: y + STUB / 2 + i * (STUB + 2.0) for i, port in enumerate(STUB_PORTS)}
-    height = max(height, max(stub_y.values()) + STUB / 2 + 1.0)
+    height = max(height, y - 5.0)
 
     # A net that only joins transistors gets its column over its own rows, so its tracks end with the
     # rows. The others run to the channel, a column each, only as long as what they join.
@@ -454,6 +477,45 @@ def draw_cell(layout, kit, ports):
         canvas.via("tv1", tab, y - 2.5, 0.42)
         canvas.stack(tab, y - 2.5)
     return cell, columns, height, stub_y, tie_reach
+
+
+def draw_leads(canvas, caps, spans):
+    """For each LEAD capacitor, a stack of Metal3 and Metal5 on its top net around Metal4 on its
+    bottom net, left of the first row whose tracks hold both nets. Each fills its row's height, and
+    all have the same area."""
+    stacks = []
+    for name, top, bottom, _ in caps:
+        if name not in LEAD:
+            continue
+        for row_y, row_top, start, row in spans:
+            ys = {net: ty for net, ty, _, _ in row}
+            if top in ys and bottom in ys and all(row_y != used[0] for used in stacks):
+                stacks.append((row_y, row_top, start, top, bottom, ys[top], ys[bottom]))
+                break
+        else:
+            raise SystemExit(f"no row holds both nets of {name}")
+    for row_y, row_top, start, top, bottom, top_y, bottom_y in stacks:
+        y0, y1 = snap(row_y + 0.5), snap(row_top - 0.5)
+        x1 = snap(start - 2.0)
+        x0 = x1 - snap(LEAD_AREA / (y1 - y0))
+        assert x0 > 0.0, "the lead stack runs out of the cell"
+        assert y0 < min(top_y, bottom_y) - 0.5 and max(top_y, bottom_y) + 0.5 < y1
+
+        # top net: its track runs in under the Metal3 plate, and an island of Metal4 joins Metal5
+        canvas.box("m2", x0 + 0.5, top_y - 0.1, start, top_y + 0.1)
+        canvas.via("v2", x0 + 0.8, top_y)
+        canvas.box("m3", x0, y0, x1 - 2.5, y1)
+        canvas.box("m4", x0, y0, x0 + 1.8, y1)
+        canvas.vias("v3", x0 + 0.3, y0 + 0.3, x0 + 1.5, y1 - 0.3, 0.19, 0.29)
+        canvas.vias("v4", x0 + 0.3, y0 + 0.3, x0 + 1.5, y1 - 0.3, 0.19, 0.29)
+        canvas.box("m5", x0, y0, x1, y1)
+
+        # bottom net: an island of Metal3 at the track's end up to the Metal4 plate
+        canvas.box("m2", x1 - 1.2, bottom_y - 0.1, start, bottom_y + 0.1)
+        canvas.via("v2", x1 - 0.9, bottom_y)
+        canvas.box("m3", x1 - 1.8, bottom_y - 0.6, x1, bottom_y + 0.6)
+        canvas.vias("v3", x1 - 1.5, bottom_y - 0.3, x1 - 0.3, bottom_y + 0.3, 0.19, 0.29)
+        canvas.box("m4", x0 + 2.5, y0, x1, y1)
 
 
 # capacitor matrix
@@ -500,6 +562,7 @@ def assign_units(arrays):
             if left:
                 need[name] -= 2
     assert not any(need.values()), f"units left over: {need}"
+    placed.setdefault((0, 0), "dummy")
     return placed
 
 
@@ -639,8 +702,13 @@ def draw_top(canvas, kit, layout):
             x0, x1 = trunk(net, side)
             joints[net, (ya + yb) / 2, (x0 + x1) / 2] = canvas.vias("tv2", x0 + 0.6, ya + 0.6, x1 - 0.6, yb - 0.6, 0.9, 1.06)
 
-    # supplies: both cells' columns run down to bars under the matrix
-    for net, y in (("vss", -7.5), ("vdd", -13.0)):
+    # supplies: both cells' columns run down to bars under the matrix and the cells, and the matrix's
+    # vss columns follow
+    floor = min(bottom, cell_y)
+    for c in (-(COLUMNS // 2) - 1, COLUMNS // 2 + 1):
+        x = c * PITCH + UNIT / 2
+        canvas.box("m4", x + 0.4, floor - 9.0, x + 2.0, bottom - 8.0)
+    for net, y in (("vss", floor - 7.5), ("vdd", floor - 13.0)):
         column = cell_x + columns[net]
         for side in (1, -1):
             canvas.box("m3", side * column - 0.13, y - 1.5, side * column + 0.13, cell_y + 1.0)
@@ -687,17 +755,6 @@ def report(arrays, placed, terminals, stubs, joints, tie_reach, top):
                   f"to the plate {plate:.3f} ohm")
 
 
-def write_schematic():
-    """The LVS schematic: circuits/gyrator.sp and gm_cell.sp without their estimated wire loads,
-    which the drawn wiring replaces and which no layout can match."""
-    folder = ROOT / "build/schematic"
-    folder.mkdir(parents=True, exist_ok=True)
-    for name in ("gyrator.sp", "gm_cell.sp"):
-        lines = (ROOT / "circuits" / name).read_text().splitlines()
-        kept = [line for line in lines if not (line[:1] in "Cc" and len(line.split()) == 4)]
-        (folder / name).write_text("\n".join(kept) + "\n")
-
-
 def wire_loads(netlist):
     """The extracted wiring capacitance of the gyrator's nodes, from signoff's netlist."""
     nodes = ("tp", "tn", "yp", "yn", "xp", "xn")
@@ -720,23 +777,9 @@ def wire_loads(netlist):
           f"tn-yp {femto('tn', 'yp'):.0f}, tn-yn {femto('tn', 'yn'):.0f} fF")
 
 
-def picture(gds, png):
-    view = pya.LayoutView()
-    view.load_layout(gds, True)
-    view.load_layer_props(str(KLAYOUT.parent / "tech/sg13g2.lyp"))
-    for layer in view.each_layer():
-        if layer.source_layer == 63 or layer.source_datatype == LABEL:
-            layer.visible = False
-    view.set_config("background-color", "#ffffff")
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(png, 960, 520)
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--gds", default=str(ROOT / "build/gds/gyrator.gds"))
-    parser.add_argument("--png", help="also draw the layout into this picture")
     parser.add_argument("--wires", metavar="NETLIST", help="only print the wiring capacitance of an extracted netlist")
     args = parser.parse_args()
     if args.wires:
@@ -749,9 +792,6 @@ def main():
     drawn = draw_top(Canvas(layout, top), Kit(layout), layout)
     Path(args.gds).parent.mkdir(parents=True, exist_ok=True)
     layout.write(args.gds)
-    write_schematic()
-    if args.png:
-        picture(args.gds, args.png)
     report(*drawn, top)
 
 
