@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl calibration test pytest signoff pending crossings layout picture
+.PHONY: all rtl calibration test pytest signoff pending crossings layout extracted picture
 
 all: calibration
 
@@ -17,17 +17,22 @@ rtl: build/rtl/search.vvp
 layout:
 	$${PYTHON_EXE:-python3} layout/gyrator.py
 
+# Magic's extraction of the core, with its identical fingers combined for simulation
+extracted: layout
+	$(SIGNOFF) extract signoff/gyrator.toml gyrator
+	$(PYTHON) layout/combine_fingers.py build/extracted/gyrator.spice build/extracted/gyrator_combined.spice
+
 # its picture in doc/, committed
 picture: layout
 	$${PYTHON_EXE:-python3} layout/picture.py
 
-calibration: rtl
+calibration: rtl extracted
 	$(SIGNOFF) sim signoff/caunif.toml calibration --corner tt
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl extracted
 	@for config in $(CONFIGS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 pending:
@@ -37,5 +42,5 @@ pending:
 test: pytest signoff pending
 
 # once, outside CI: the crossings of the ranges; misses are recorded in doc/crossings.md, not fatal
-crossings: rtl layout
+crossings: rtl extracted
 	-$(SIGNOFF) run crossings/crossings.toml -v
