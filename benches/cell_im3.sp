@@ -1,4 +1,5 @@
 * cell_im3: own IM3, gm and supply current of one gyrator cell, fed by the bias and the DAC
+.include circuits/gm_cell.sp
 .param code=64 half=0 tone=27m
 
 Vdd vdd 0 {vdd}
