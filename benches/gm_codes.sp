@@ -1,6 +1,5 @@
 * gm_codes: the gyrator cell's transconductance at every DAC code
 .include circuits/gm_cell.sp
-.param code=64 half=0
 
 Vdd vdd 0 {vdd}
 XBIAS vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 bias
@@ -28,7 +27,7 @@ Vshort outp outn dc 0
 
 * kit passives, to find the gm that each corner needs
 * The notch needs gm in proportion to the MIM capacitance, so the target at a corner is the typical
-* code-64 gm scaled by this capacitor. rppd is printed beside it, because the constant-gm bias should
+* trimmed gm scaled by this capacitor. rppd is printed beside it, because the constant-gm bias should
 * already have moved the cells' gm by 1/R.
 Vrppd rppd 0 dc 1
 XRPPD rppd 0 0 rppd w=1u l=20u b=0
@@ -36,14 +35,17 @@ Vmim mim 0 dc 0 ac 1
 XMIM mim 0 cap_cmim w=20u l=20u
 
 * code pins
-V0 b0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-V1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-V2 b2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-V3 b3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-V4 b4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-V5 b5 0 {vdd*(floor(code/32)-2*floor(code/64))}
-V6 b6 0 {vdd*(floor(code/64)-2*floor(code/128))}
-Vhalf half 0 {vdd*half}
+* The pins follow the supply through gains that the sweep alters, so no code needs a reset. Each
+* operating point still starts afresh with gmin stepping, and that sets the run time.
+E0 b0 0 vdd 0 0
+E1 b1 0 vdd 0 0
+E2 b2 0 vdd 0 0
+E3 b3 0 vdd 0 0
+E4 b4 0 vdd 0 0
+E5 b5 0 vdd 0 0
+E6 b6 0 vdd 0 0
+Ehalf half 0 vdd 0 0
+.options noopiter
 
 .control
 set num_threads=1
@@ -53,9 +55,18 @@ let tailcurrent = vector(3)
 let daccurrent = vector(3)
 let mimcap = 0
 let k = 0
+let bit = 0
+let rest = 0
+let level = 0
 dowhile code < 128
-  alterparam code = $&code
-  reset
+  let bit = 0
+  let rest = code
+  dowhile bit < 7
+    let level = rest - 2 * floor(rest / 2)
+    let rest = floor(rest / 2)
+    alter e$&bit gain = $&level
+    let bit = bit + 1
+  end
   ac lin 1 40e6 40e6
   let gm[code] = real(i(vshort))
   if code = 64
@@ -91,8 +102,14 @@ echo "step_max_code = $&worst"
 
 * tail current and DAC supply at codes 0, 64 and 127
 foreach point 0 64 127
-  alterparam code = $point
-  reset
+  let bit = 0
+  let rest = $point
+  dowhile bit < 7
+    let level = rest - 2 * floor(rest / 2)
+    let rest = floor(rest / 2)
+    alter e$&bit gain = $&level
+    let bit = bit + 1
+  end
   op
   let tailcurrent[k] = i(vtail)
   let daccurrent[k] = i(vdac)
@@ -109,8 +126,9 @@ echo "dac_supply_127_ua = $&dac127"
 echo "gm_exponent = $&exponent"
 
 * code for this corner's notch
-* The typical figures are this bench's own at tt.
-let gmtypical = 2.32466e-3
+* The typical figures are this bench's own at tt. gmtypical is the gm at code 60, where the trim
+* search of the ac bench lands at tt, so code_needed reads like the code that search would find.
+let gmtypical = 2.0906e-3
 let rtypical = 5.2084e3
 let ctypical = 0.6032e-12
 * Outside the range, the code is extrapolated with the end step, so a negative code or one above 127
