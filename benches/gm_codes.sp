@@ -126,9 +126,9 @@ echo "dac_supply_127_ua = $&dac127"
 echo "gm_exponent = $&exponent"
 
 * code for this corner's notch
-* The typical figures are this bench's own at tt. gmtypical is the gm at code 60, where the trim
+* The typical figures are this bench's own at tt. gmtypical is the gm at code 59, where the trim
 * search of the ac bench lands at tt, so code_needed reads like the code that search would find.
-let gmtypical = 2.0906e-3
+let gmtypical = 2.0889e-3
 let rtypical = 5.2084e3
 let ctypical = 0.6032e-12
 * Outside the range, the code is extrapolated with the end step, so a negative code or one above 127

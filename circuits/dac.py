@@ -5,13 +5,13 @@ from pathlib import Path
 # Sizes in sixteenths of a unit cell (1u/20u, iref/76). The code runs through sixteen segments of
 # eight codes. SEGMENTS[k] is the LSB of segment k, and its bits 0 to 2 carry 1, 2 and 4 LSB.
 # STEPS[k] is the cell that turns on as the code enters segment k. Each LSB is the largest that
-# keeps the gm step at the start of its segment under 0.545 % at tt and at both fast corners, so
-# the steps stay nearly even in log. ff_1p32V_85C sets the low segments and ff_1p32V_m20C the
-# high ones. HALVES[m] is the half-LSB cell for codes 16m to 16m+15, half the mean LSB of its two
-# segments.
-BASE = 1118
-SEGMENTS = [10, 10, 11, 12, 13, 15, 16, 18, 20, 22, 24, 26, 29, 32, 36, 40]
-STEPS = [None, 10, 11, 12, 13, 14, 16, 18, 19, 21, 23, 26, 29, 32, 35, 40]
+# keeps the gm step at the start of its segment under 0.545 % at tt, at both fast corners and at
+# ss_1p08V_m20C, so the steps stay nearly even in log. ff_1p32V_85C sets the low segments, and
+# ss_1p08V_m20C and ff_1p32V_m20C the high ones. HALVES[m] is the half-LSB cell for codes 16m to
+# 16m+15, half the mean LSB of its two segments.
+BASE = 1132
+SEGMENTS = [10, 10, 11, 12, 13, 15, 16, 18, 20, 21, 23, 26, 28, 31, 35, 40]
+STEPS = [None, 10, 11, 12, 13, 15, 16, 18, 19, 21, 23, 25, 28, 31, 34, 39]
 HALVES = [round((SEGMENTS[2 * m] + SEGMENTS[2 * m + 1]) / 4) for m in range(8)]
 
 NMOS_MIN = "sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u"
