@@ -56,10 +56,11 @@ finding yet, the table says so, and the item is on signoff/pending.
      - The DAC range was stated in current while the cells' gm goes roughly as the square root
        of the current.
      - high
-     - The DAC is specified in gm. Its current runs from 64 to 191 units, which spans -32% to +21%
-       of the code-64 gm at typical; the largest gm step is 0.91%, at code 0, above the plan's
-       0.6%, because the corners need the wider span.
-     - ``gm_codes`` (the project's own bench)
+     - The DAC is specified in gm. It runs through sixteen segments of eight codes whose LSB
+       grows with the current, so the gm steps stay at or under 0.55% at every corner while the
+       range spans -26% to +35% of the code-64 gm at typical. The trimmed codes still fall one or
+       two codes short of the spare codes at ff_1p32V_85C, ff_1p32V_m20C and ss_1p08V_85C.
+     - ``gm_codes`` (the project's own bench) and ``ac`` at every corner
    * - 7
      - Ringing after a 32-code step can outlast the 32-cycle wait and keep a wrong bit.
      - high

@@ -39,8 +39,8 @@ The project's own benches carry no row:
 
 | Bench | Figure | Typical |
 |---|---|---|
-| gm_codes | cell gm at codes 0, 64 and 127 | 1.82, 2.67 and 3.25 mS (-31.8% and +21.5% of code 64) |
-| gm_codes | largest and smallest gm step | 0.91% (at code 0) and 0.24% |
+| gm_codes | cell gm at codes 0, 64 and 127 | 1.60, 2.14 and 2.88 mS (-25.3% and +34.6% of code 64) |
+| gm_codes | largest and smallest gm step | 0.510% (at code 64) and 0.414% |
 | comparator_offset | residual offset after auto-zero, five mismatch samples | worst 0.155 mV at tt, 0.227 mV at ss_1p08V_m20C, 0.133 mV at ff_1p32V_85C |
 | comparator_offset | supply current when enabled, and when off | 69 uA and 2 nA |
 | ac | DC offset across node X, ten mismatch samples | -91 to +106 mV |
@@ -49,7 +49,19 @@ The calibration at typical runs 16.9 us of pilot (19 trials of 32 cycles, the co
 
 ## Design summary
 
-Each gyrator cell is a lightly degenerated, cascoded NMOS pair at about 0.5 mA per device, with PMOS loads of which a fixed part follows the DAC and a trim part is set by a resistive-sense CMFB. A cross-coupled pair of long devices, whose tail copies the DAC's `ineg` output, sets the loaded Q. The DAC is one current-steering core of 64 base units and seven binary bits, mirrored to both tails, both negative-conductance pairs and gm_input, and all of it hangs off a constant-gm reference on rppd. While the comparator is enabled, gm_input runs at a quarter of its current so the 200 mVpp pilot does not compress the gyrator cells. The comparator has a CR lead network, an auto-zeroed preamplifier with output offset storage, a track and hold, and a StrongARM latch. doc/design_notes.md records how the design got here, and doc/design_review.rst the review findings and what covers each.
+Each gyrator cell is a lightly degenerated, cascoded NMOS pair at about 0.5 mA per device, with PMOS loads of which a fixed part follows the DAC and a trim part is set by a resistive-sense CMFB. A cross-coupled pair of long devices, whose tail copies the DAC's `ineg` output, sets the loaded Q. The DAC is one current-steering core in sixteen segments of eight codes, mirrored to both tails, both negative-conductance pairs and gm_input, and all of it hangs off a constant-gm reference on rppd. Each segment has its own binary cells, with an LSB that grows with the current so that the cell's gm moves by a nearly constant step per code, and the cells stay on once the code has passed their segment. While the comparator is enabled, gm_input runs at a quarter of its current so the 200 mVpp pilot does not compress the gyrator cells. The comparator has a CR lead network, an auto-zeroed preamplifier with output offset storage, a track and hold, and a StrongARM latch. doc/design_notes.md records how the design got here, and doc/design_review.rst the review findings and what covers each.
+
+The DAC over the corners (schematic, `gm_codes` and `ac`):
+
+| Corner | gm steps | Trimmed code | DAC supply at code 64 |
+|---|---|---|---|
+| tt | 0.414% to 0.510% | 59 | 77.0 uA |
+| ss_1p08V_m20C | 0.436% to 0.543% | 104 | 57.9 uA |
+| ss_1p08V_85C | 0.355% to 0.477% | 121 | 81.8 uA |
+| ff_1p32V_m20C | 0.430% to 0.535% | 7 | 73.7 uA |
+| ff_1p32V_85C | 0.353% to 0.542% | 6 | 110.6 uA |
+
+The crossings trim to codes 76, 54, 44 and 63 (ss_1p08V_m20C_typ, ff_1p08V_85C, ss_bcs_1p08V_m20C, ff_wcs_1p32V_85C). The three codes outside 8 to 119 are on the pending list.
 
 ## Open items
 

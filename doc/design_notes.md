@@ -90,11 +90,11 @@ We tried feeding the DAC reference from a second constant-gm core built at the c
 
 ## Segment ratio switched at the DAC reference
 
-A DAC in four segments of 4/3 had its top two bits set how many reference fingers share iref (128, 96, 72 and 54). `gm_codes` at tt gave -22.6% to +19.5% with a largest step of 0.506%. Node n carries about 40 pF of unit-cell gates driven by a 2.5 uA diode, and a transient from code 63 to 64 at tt dipped the tail by 25% and had not settled after 2 us, against a wait of 0.89 us per decision. Switching at the PMOS core-mirror input kept n still but still dipped 9% and stood 0.2% off at 0.9 us. The binary DAC is back in place.
+A DAC in four segments of 4/3 had its top two bits set how many reference fingers share iref (128, 96, 72 and 54). `gm_codes` at tt gave -22.6% to +19.5% with a largest step of 0.506%. Node n carries about 40 pF of unit-cell gates driven by a 2.5 uA diode, and a transient from code 63 to 64 at tt dipped the tail by 25% and had not settled after 2 us, against a wait of 0.89 us per decision. Switching at the PMOS core-mirror input kept n still but still dipped 9% and stood 0.2% off at 0.9 us. The binary DAC was put back, and the segmented DAC below keeps the reference fixed.
 
 ## DAC unit cells at 1u/10u
 
-With 1u/10u unit cells one of five mismatch samples of `gm_codes` at tt gave a largest step of 0.574% at code 63. The cells carry about 35 nA in moderate inversion with about 4% current mismatch each. At 1u/20u the five samples stayed between 0.469% and 0.530%, and the binary DAC now uses these cells.
+With 1u/10u unit cells one of five mismatch samples of `gm_codes` at tt gave a largest step of 0.574% at code 63. The cells carry about 35 nA in moderate inversion with about 4% current mismatch each. At 1u/20u the five samples stayed between 0.469% and 0.530%, and the binary DAC took these cells.
 
 ## Comparator residual offset comes from the latch
 
@@ -155,3 +155,27 @@ A 30 um PMOS drawn as one finger carried 0.7 uA where a 24 um device in five fin
 ## Start-up bench held gm_input's CMFB to its reference
 
 With the second-cut cell the `startup` bench at tt first stopped on a logic buffer's inner node (timestep too small at 5.3 us), and with gear steps it then read 5.5 us, never settled. Both gyrator cells settled within 2 mV of their reference by 0.5 us. The band that failed was gm_input's: its CMFB leaves X 34 mV above its reference in normal mode and 56 mV above it in the calibration mode, from the amplifier's finite gain, against a band of 30 mV around the reference. The bench now judges each CMFB against its own final error and reads 99 us when a loop ends more than 100 mV off its reference, which is how the second stable state with X at the supply shows. At tt it then gives 0.30 and 1.37 us for the two ramps (schematic, 3.5 CPU minutes).
+
+## Segmented DAC out of range at ss_1p08V_85C
+
+The first segmented DAC had eight segments of 16 codes, each with its own binary cells and an LSB about 15% above the one below. With the second-cut cell, `ac` trimmed to code 58 at tt, 109 at ss_1p08V_m20C and 4 at both fast corners, and ran out of codes at ss_1p08V_85C (127, with 23.2 dB of rejection). `gm_codes` gave steps of 0.318% to 0.485% at tt and up to 0.513% at ff_1p32V_m20C (schematic). Two things cost span. Within a 16-code segment the LSB is fixed while the current grows by about 15%, so the last step of a segment is about 15% smaller than the first, and the first one is what the 0.55% row limits. The fast corners also step 4% to 9% larger than tt, while ss_1p08V_85C compresses at the top codes and needs the most current. We moved to sixteen segments of eight codes, so the steps within a segment fall by about 7% only, and sized every LSB for a step of at most 0.545% at tt and at both fast corners.
+
+## Carry steps short in the first segmented DAC
+
+In that DAC the larger bits mixed unit cells, mirrored from node n, with eighth cells from the fine reference at nq, and bits 2 and 3 were trimmed one cell below binary. `gm_codes` at tt showed the carries (codes 3 to 4, 7 to 8 and 11 to 12 of each segment) at 0.33% to 0.40% against 0.40% to 0.48% for the other steps. Part of it was the trim, and part a ratio error of about 1% between the two references, which only the carries see. Every switched cell is now a sixteenth cell off nq with exact binary weights, and only the fixed base uses unit cells.
+
+## DAC span against the fast and slow hot corners
+
+The cell's gm exponent changes more over the corners than one DAC can follow. At ff_1p32V_85C the steps run from 0.55% at code 0 down to 0.35% at the top, at ff_1p32V_m20C and ss_1p08V_m20C they stay between 0.43% and 0.55% and peak in the upper half, and ss_1p08V_85C needs the most current of all. We sized the sixteen-segment DAC three times:
+
+| LSBs sized for | ff_1p32V_85C code | ss_1p08V_85C code | Largest step |
+|---|---|---|---|
+| ff_1p32V_m20C | 8 | 119 | 0.619% at code 0, ff_1p32V_85C |
+| tt and both fast corners | 7 | 120 | 0.554% at code 95, ss_1p08V_m20C |
+| tt, both fast corners and ss_1p08V_m20C | 6 | 121 | see the README |
+
+Codes are from `ac`, steps from `gm_codes` (schematic). Once every LSB is held to 0.545% at each of those corners, the range falls about four codes short of the 8 spare codes at both ends together, and the base splits the shortfall between the two ends. More span needs a cell whose gm follows the current with an exponent that moves less over the corners.
+
+## gm_codes bench time
+
+With a reset after every code the bench took 7.6 CPU minutes on the first segmented DAC. Driving the code pins through source gains that `alter` sets, as the trim search does, brought it to 4.6 minutes. With the sixteen-segment DAC it takes 5.2 to 8.9 CPU minutes per corner (6.7 at tt). Every `ac` in ngspice computes its operating point afresh from the junction guesses, not from the last solution. Plain Newton diverges on this circuit, so each code runs dynamic gmin stepping of about 700 iterations, and each iteration costs in proportion to the PSP devices in the bench, about 760 with this DAC against 165 with the binary one. KLU, a gmin factor of 100, bypass, gshunt and a DC sweep of the code through behavioural pins did not cut the iterations. Nodesets of every node for the code at hand bring an operating point down to 15 to 30 iterations, but nodesets change only through `alterparam` and `reset`, which cost about 1.1 s per code. The bench stays above the 1.5 CPU minutes we want for CI.
