@@ -158,7 +158,7 @@ With the second-cut cell the `startup` bench at tt first stopped on a logic buff
 
 ## Segmented DAC out of range at ss_1p08V_85C
 
-The first segmented DAC had eight segments of 16 codes, each with its own binary cells and an LSB about 15% above the one below. With the second-cut cell, `ac` trimmed to code 58 at tt, 109 at ss_1p08V_m20C and 4 at both fast corners, and ran out of codes at ss_1p08V_85C (127, with 23.2 dB of rejection). `gm_codes` gave steps of 0.318% to 0.485% at tt and up to 0.513% at ff_1p32V_m20C (schematic). Two things cost span. Within a 16-code segment the LSB is fixed while the current grows by about 15%, so the last step of a segment is about 15% smaller than the first, and the first one is what the 0.55% row limits. The fast corners also step 4% to 9% larger than tt, while ss_1p08V_85C compresses at the top codes and needs the most current. We moved to sixteen segments of eight codes, so the steps within a segment fall by about 7% only, and sized every LSB for a step of at most 0.545% at tt and at both fast corners.
+The first segmented DAC had eight segments of 16 codes, each with its own binary cells and an LSB about 15% above the one below. With the second-cut cell, `ac` trimmed to code 58 at tt, 109 at ss_1p08V_m20C and 4 at both fast corners, and ran out of codes at ss_1p08V_85C (127, with 23.2 dB of rejection). `gm_codes` gave steps of 0.318% to 0.485% at tt and up to 0.513% at ff_1p32V_m20C (schematic). Two things cost span. Within a 16-code segment the LSB is fixed while the current grows by about 15%, so the last step of a segment is about 15% smaller than the first, and the first one is what the 0.55% row limits. The fast corners also step 4% to 9% larger than tt, while ss_1p08V_85C compresses at the top codes and needs the most current. We moved to sixteen segments of eight codes, so the steps within a segment fall by about 7% only, and sized every LSB for a step of at most 0.545% at tt, at both fast corners and at ss_1p08V_m20C.
 
 ## Carry steps short in the first segmented DAC
 
