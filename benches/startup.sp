@@ -15,12 +15,14 @@ Vs sp sn dc 0 sin(0 0.1 36e6 0 0 0)
 * the supply passes 90 %. Each run lasts 5.5 us past that point, so a loop that never settles
 * reads above the 5 us limit. A CMFB that ends more than 100 mV off its reference has found a
 * second state, and the run then reads 99 us.
+* The gyrator is the extracted core, which is flat and names a cell's nets xa_vcm and so on, so a
+* --schematic run of this deck needs xa.vcm instead.
 * Trapezoidal steps stopped on a logic buffer's inner node with the clock running, gear does not.
 
 .control
 set num_threads=1
 save v(vdd) v(xdut.xbias.p) v(xdut.xin.vcm) v(xdut.xin.vx) v(xdut.xin.sp) v(xdut.xin.sn)
-+ v(xdut.xgyr.xa.vcm) v(xdut.xgyr.xa.vref) v(xdut.xgyr.xb.vcm) v(xdut.xgyr.xb.vref)
++ v(xdut.xgyr.xa_vcm) v(xdut.xgyr.xa_vref) v(xdut.xgyr.xb_vcm) v(xdut.xgyr.xb_vref)
 alterparam ramp_start = 0
 alterparam clocked = 1
 alterparam enable = 1
@@ -35,8 +37,8 @@ foreach ramp 0.1e-6 2e-6
   let bias_final = bias[last]
   let outside = abs(bias - bias_final) gt 5m
   let input_error = v(xdut.xin.vcm) - v(xdut.xin.vx)
-  let a_error = v(xdut.xgyr.xa.vcm) - v(xdut.xgyr.xa.vref)
-  let b_error = v(xdut.xgyr.xb.vcm) - v(xdut.xgyr.xb.vref)
+  let a_error = v(xdut.xgyr.xa_vcm) - v(xdut.xgyr.xa_vref)
+  let b_error = v(xdut.xgyr.xb_vcm) - v(xdut.xgyr.xb_vref)
   let outside = outside + (abs(input_error - input_error[last]) gt 30m)
   let outside = outside + (abs(v(xdut.xin.sp) - v(xdut.xin.sn)) gt 10m)
   let outside = outside + (abs(a_error - a_error[last]) gt 30m)
