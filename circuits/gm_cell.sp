@@ -17,10 +17,15 @@ XCB1 vcasc stail cap_cmim w=25.8u l=25.8u ; holds vcasc on the tail node at high
 
 * phase lead
 * Each input couples into the opposite cascode source, which adds a leading current in the same
-* sense as the pair's. It cancels the delay of the pair's channel charge and of the cascodes
-* (75 ps), so the gyrator needs no series resistance in its arrays.
-XCL1 inp d2 cap_cmim w=18u l=18u ; 0.5 pF = gm of XM1 times its delay
-XCL2 inn d1 cap_cmim w=18u l=18u ; matches XCL1
+* sense as the pair's and cancels the delay of the pair's channel charge and of the cascodes. The
+* coupling is a MIM in series with an NMOS gate held in inversion from vdd, so most of it is gate
+* oxide. A lead of MIM alone moved 10% against the transistors' delay at the corners.
+XCL1 inp m1 cap_cmim w=36u l=36u ; 2 pF, well above the gate, so the gate oxide sets most of the lead
+XCL2 inn m2 cap_cmim w=36u l=36u ; matches XCL1
+XMV1 d2 m1 d2 vss sg13_lv_nmos w=31.2u l=2u ng=8 ad=4.524p as=4.524p pd=33.52u ps=33.52u ; sized for no excess phase at tt
+XMV2 d1 m2 d1 vss sg13_lv_nmos w=31.2u l=2u ng=8 ad=4.524p as=4.524p pd=33.52u ps=33.52u ; matches XMV1
+XRV1 vdd m1 vss rhigh w=0.5u l=200u b=0
+XRV2 vdd m2 vss rhigh w=0.5u l=200u b=0
 
 * auxiliary pair
 * Cross-coupled and in weak inversion, it takes out the main pair's cubic term. Its tail is a fixed
@@ -41,12 +46,12 @@ XMKP1 saux kp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.45p as=1.45p pd=10.58u
 XMT0 itail itail vss vss sg13_lv_nmos w=24u l=0.5u ng=6 ad=3.48p as=3.48p pd=25.74u ps=25.74u ; unit of every tail, 1.1 uA/um at 27 uA
 XMT1 stail itail vss vss sg13_lv_nmos w=1068u l=0.5u ng=267 ad=155.44p as=155.44p pd=1149.72u ps=1149.72u ; 44.5 units, wide for 0.14 V of headroom
 XMT2 saux itail vss vss sg13_lv_nmos w=84u l=0.5u ng=21 ad=12.76p as=12.76p pd=94.38u ps=94.38u ; 3.5 units, less XMKP1
-XMT3 sloss itail vss vss sg13_lv_nmos w=6.24u l=0.5u ng=2 ad=0.905p as=0.905p pd=6.82u ps=6.82u ; 0.26 unit
+XMT3 sloss itail vss vss sg13_lv_nmos w=7.58u l=0.5u ng=2 ad=1.099p as=1.099p pd=8.16u ps=8.16u ; 0.32 unit
 XMT4 pref itail vss vss sg13_lv_nmos w=7.5u l=0.5u ng=2 ad=1.087p as=1.087p pd=8.08u ps=8.08u ; fixed loads, 0.31 unit
 
 * defined loss: a copy of the main pair with each output on its own gate
-XML1 outp outp sloss vss sg13_lv_nmos w=1.5u l=0.75u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u ; same L as XM1; lower density keeps its tail saturated
-XML2 outn outn sloss vss sg13_lv_nmos w=1.5u l=0.75u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u ; matches XML1
+XML1 outp outp sloss vss sg13_lv_nmos w=1.21u l=0.75u ng=1 ad=0.351p as=0.351p pd=3.0u ps=3.0u ; same L as XM1, near its density so the loss follows gm over temperature
+XML2 outn outn sloss vss sg13_lv_nmos w=1.21u l=0.75u ng=1 ad=0.351p as=0.351p pd=3.0u ps=3.0u ; matches XML1
 
 * negative-conductance pair
 XMN0 ineg ineg vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; diode

@@ -49,7 +49,7 @@ CELL_ROWS = [
 
 # Channel columns, left to right. Quiet bias and supply columns separate the ports, and each half of
 # a pair has neighbours like its twin's.
-COLUMN_ORDER = ["vdd", "icm", "outp", "itail", "inp", "vss", "inn", "ineg", "outn", "vcasc"]
+COLUMN_ORDER = ["vdd", "icm", "outp", "itail", "inp", "vss", "inn", "ineg", "outn", "vcasc", "m1", "m2"]
 PAIRS = [("outp", "outn"), ("inp", "inn"), ("up", "un"), ("d1", "d2"), ("pa", "pc")]
 
 TRACK = 0.42        # M2 track pitch in a row

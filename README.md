@@ -24,7 +24,7 @@ Figures below are from the schematic (no block is drawn yet) and come from `sign
 | noise | <= 90 nV/rtHz | 57.0 | 64.5 at ff_1p32V_85C | noise | met |
 | im3 | <= -40 dBc | -20.2 dBc | -10.3 dBc at ff_1p32V_m20C | im3 | open |
 | power | <= 3.6 mW (tt) | 3.15 mW | | power | met |
-| q_range | 35 to 70 | 35.4 to 48.4 | 16.5 to 28.5 at ss_1p08V_85C, 98 to 135 at ff_1p32V_m20C | q | open |
+| q_range | 35 to 70 | 40.2 to 43.4 | 26.3 to 29.2 at ss_1p08V_85C | q | open |
 | stability | >= 45 deg | 54.5 deg | 50.0 deg at ff_1p32V_m20C | stability | met |
 | startup | <= 5 us | 0.39 us | 0.58 us at ss_1p08V_85C | startup | met |
 | image_rejection_mismatch | >= 30 dB, 10 samples | 36.9 to 40.4 dB | | ac | met |

@@ -134,15 +134,37 @@ The cell's transconductance lags by 74 ps (9.3 mrad at 20 MHz in a one-cell benc
 
 ## Q spread over the corners
 
-The Q split at the code nearest 40 MHz, in parts of 1/Q (1e-3), with each node's terms from the one-cell bench and the excess phase per cell. The remainder against `q` is R_X through C3 plus the split's own error.
+The Q split at the code nearest 40 MHz, in parts of 1/Q (1e-3), with each node's terms from a one-cell bench and the excess phase per cell. A positive excess phase is a lead and adds loss. The remainder against `q` is R_X through C3, the cells' input conductance and the split's own error. This is the cell with the lead through gate oxide described below. At both slow corners the DAC runs out before the resonance reaches 40 MHz (35.6 MHz at ss_1p08V_85C, 38.1 MHz at ss_1p08V_m20C), so those rows are read at code 127.
 
 | Corner (code) | Defined loss | Output conductance | Negative pair | Excess phase per cell | Remainder | Q |
 |---|---|---|---|---|---|---|
-| tt (63) | 11.3 | 6.4 | -5.8 | 0.0 | -1.5 | 44.8 |
-| ss_1p08V_85C (126) | 12.7 | 10.3 | -6.1 | +3.7 | -0.6 | 24.6 |
-| ff_1p32V_m20C (0) | 10.3 | 4.9 | -5.6 | -3.8 | -1.5 | 100 |
+| tt (61) | 12.1 | 6.4 | -5.8 | +0.1 | -1.6 | 41.6 |
+| ss_1p08V_m20C (127) | 12.3 | 5.4 | -6.2 | +0.9 | -0.8 | 41.3 |
+| ss_1p08V_85C (127) | 13.4 | 10.4 | -6.1 | +1.6 | -0.5 | 26.3 |
+| ff_1p32V_m20C (2) | 11.3 | 4.9 | -5.6 | -2.0 | -2.0 | 65.2 |
+| ff_1p32V_85C (3) | 11.6 | 9.5 | -5.3 | -1.9 | -2.9 | 39.8 |
 
-The output conductance is twice the budget of 6e-3 for both nodes at tt. It comes from the NMOS side, where the cascode's gm/gds is only 13 and the main pair sits close to saturation. The negative pair cancels a third of the gross loss. `q` gives 43.2 to 47.1 over all codes at tt, 24.6 to 27.1 at ss_1p08V_85C and 96 to 100 at ff_1p32V_m20C (schematic).
+The second cut, our first try at the spread, gave 44.8 at tt, 24.6 at ss_1p08V_85C and 100 at ff_1p32V_m20C, with an excess phase of +3.7 and -3.8 mrad per cell at the two extremes. The output conductance is still twice the budget of 6e-3 for both nodes at tt. It comes from the NMOS side, where the cascode's gm/gds is only 13 and the main pair sits close to saturation. The negative pair cancels a third of the gross loss. Over all codes `q` gives 40.2 to 43.4 at tt, 41.2 to 46.1 at ss_1p08V_m20C, 26.3 to 29.2 at ss_1p08V_85C, 62.0 to 65.3 at ff_1p32V_m20C and 39.8 to 40.6 at ff_1p32V_85C (schematic).
+
+## Q spread not moved by the sizes around the cascode
+
+Our second try at the spread changed sizes only. A one-cell split bench, kept outside the repository, feeds the cell from the bias and the DAC and takes its Y-parameters at 40 MHz at each corner's code, with 0 V probes on the loss, negative and sense branches. Each node's term is its conductance over the cell's gm. It matches the split above to 0.1e-3 and takes a few seconds a corner, so we could sweep. Every change had its lead re-sized for no excess phase at tt.
+
+Cascodes of 192 to 384 um at 0.3 um, 288 um at 0.4 and 0.5 um, and 12 to 24 uA into XMQ all left the split's sum spanning at least 29e-3 of 1/Q over the five corners, where the second cut spans 31e-3 (11e-3 to 42e-3). A longer cascode took up to 1.2e-3 off the output conductance at tt, but it lagged more, and the larger lead then spread further (-5.0 to +5.8 mrad per cell at 384/0.5 um). With 20 uA into XMQ the pair got 25 mV more, and the output conductance at ss_1p08V_85C fell by 0.8e-3, but the auxiliary pair's null moved and `cell_im3` read -69.7 dBc at 85 C. No size was kept.
+
+The same bench showed where the excess phase comes from. Without the lead capacitors the cell lags by 17.2 to 21.3 mrad over the five corners, and the lag times gm stays within 4%. Run with the typical MIM model at the slow and fast corners, the excess phase fell to about half (+2.1 against +4.2 mrad at ss_1p08V_85C, -2.0 against -3.8 mrad at ff_1p32V_m20C). So half of the spread is the MIM corner, which moves 10% while the gate oxide moves 4% the other way. The other half follows the cascodes, whose gm goes with the current over the thermal voltage while the calibration holds the pair's gm.
+
+## Lead through gate oxide
+
+In our third try most of the lead coupling is gate oxide. Each input reaches the opposite cascode source through a 2 pF MIM in series with the gate of a 31.2/2 um NMOS. Its source and drain sit on the cascode source, and its gate is held at vdd through a 200 um rhigh, so it stays in strong inversion at every corner (0.7 to 1 V of Vgs). The gate sets about three quarters of the series capacitance, so the lead now follows the transistors. The excess phase per cell spans -2.0 to +1.6 mrad over the five corners instead of -3.8 to +4.2 mrad. Biasing the gate from vcasc or from the load mirror's gate made the spread worse, because the gate's capacitance then follows the current or collapses at the slow corners. A short gate (0.15 um) needed 434 um of width for the same lead and spread no less. The drawn cell grows by 36 um in height for the two larger MIMs. The layout script first stopped because the new m1 and m2 columns, appended at the right of the channel, pushed the vcm column out from under its capacitor, so they now sit with the ordered columns.
+
+We also moved the defined loss near the pair's density (1.21/0.75 um on 0.32 unit), which trims its rise at ss_1p08V_85C from 1.4e-3 to 1.3e-3, and set it 0.75e-3 per node higher than in the second cut to center the corners. Before that step `q` gave 44.4 at tt, 27.4 at ss_1p08V_85C and 71.9 at ff_1p32V_m20C. The cell draws 1.172 mA at tt, and `cell_im3` gives -73.1, -74.5 and -72.5 dBc at 27, -20 and 85 C, as before (schematic). `power` reads 3.24 mW at tt. `ac` at tt trims to code 59 with the pole at 39.97 MHz when the zero is on 36 MHz.
+
+The table above shows what is left. Q at the calibrated code is inside 38 to 55 at tt, ss_1p08V_m20C and ff_1p32V_85C, and misses at ss_1p08V_85C (26.3, at the end of the DAC) and ff_1p32V_m20C (65.2). Over every code ss_1p08V_85C still misses 35 to 70. Most of what remains is the output conductance at 85 C (9.5e-3 and 10.4e-3 against 6.4e-3 at tt). The pair and the NMOS cascode share the pair's Vgs, which is only 0.38 V at ff_1p32V_85C and leaves both within 11 mV of saturation there. At ss_1p08V_85C the pair keeps 28 mV, the cascode 82 mV with a gm/gds of 12, and the PMOS cascode 16 mV. The rest is the cascodes' share of the excess phase. Closing the window needs the NMOS stack out of the pair's Vgs or a cascode well above saturation at 85 C, which the stack at 1.08 V does not leave room for.
+
+## Q bench lost one code's operating point
+
+With a 400 um rhigh on each lead gate, `q` at tt failed the operating point at code 100 (gmin and source stepping both failed, and the transient start hit a singular matrix in the DAC), so the row was not measured. The failure follows the solver's path from the code before, because the same deck started at code 80 or 98 ran clean. Resistors of 200 and 800 um both ran all 128 codes, and the cell uses 200 um, the length of its common-mode sense resistors. All five corners then ran every code.
 
 ## Auxiliary pair's null drifts with temperature
 
