@@ -158,7 +158,7 @@ The same bench showed where the excess phase comes from. Without the lead capaci
 
 In our third try most of the lead coupling is gate oxide. Each input reaches the opposite cascode source through a 2 pF MIM in series with the gate of a 31.2/2 um NMOS. Its source and drain sit on the cascode source, and its gate is held at vdd through a 200 um rhigh, so it stays in strong inversion at every corner (0.7 to 1 V of Vgs). The gate sets about three quarters of the series capacitance, so the lead now follows the transistors. The excess phase per cell spans -2.0 to +1.6 mrad over the five corners instead of -3.8 to +4.2 mrad. Biasing the gate from vcasc or from the load mirror's gate made the spread worse, because the gate's capacitance then follows the current or collapses at the slow corners. A short gate (0.15 um) needed 434 um of width for the same lead and spread no less. The drawn cell grows by 36 um in height for the two larger MIMs. The layout script first stopped because the new m1 and m2 columns, appended at the right of the channel, pushed the vcm column out from under its capacitor, so they now sit with the ordered columns.
 
-We also moved the defined loss near the pair's density (1.21/0.75 um on 0.32 unit), which trims its rise at ss_1p08V_85C from 1.4e-3 to 1.3e-3, and set it 0.75e-3 per node higher than in the second cut to center the corners. Before that step `q` gave 44.4 at tt, 27.4 at ss_1p08V_85C and 71.9 at ff_1p32V_m20C. The cell draws 1.172 mA at tt, and `cell_im3` gives -73.1, -74.5 and -72.5 dBc at 27, -20 and 85 C, as before (schematic). `power` reads 3.24 mW at tt. `ac` at tt trims to code 59 with the pole at 39.97 MHz when the zero is on 36 MHz.
+We also moved the defined loss near the pair's density (1.21/0.75 um on 0.32 unit), which trims its rise at ss_1p08V_85C from 1.4e-3 to 1.3e-3, and set it 0.75e-3 per node higher than in the second cut to center the corners. Before that step `q` gave 44.4 at tt, 27.4 at ss_1p08V_85C and 71.9 at ff_1p32V_m20C. The cell draws 1.172 mA at tt, and `cell_im3` gives -73.1, -74.5 and -72.5 dBc at 27, -20 and 85 C, as before (schematic). `power` reads 3.24 mW at tt. `ac` at tt trims to code 59 with the pole at 39.97 MHz when the zero is on 36 MHz. The gate node's 1.5 us time constant leaves start-up as it was (`startup` at tt, 0.30 and 1.37 us), and `stability` gives 63.6 to 90.2 degrees and a ring margin of 14.1 to 18.6 dB at tt, ss_1p08V_85C and ff_1p32V_m20C.
 
 The table above shows what is left. Q at the calibrated code is inside 38 to 55 at tt, ss_1p08V_m20C and ff_1p32V_85C, and misses at ss_1p08V_85C (26.3, at the end of the DAC) and ff_1p32V_m20C (65.2). Over every code ss_1p08V_85C still misses 35 to 70. Most of what remains is the output conductance at 85 C (9.5e-3 and 10.4e-3 against 6.4e-3 at tt). The pair and the NMOS cascode share the pair's Vgs, which is only 0.38 V at ff_1p32V_85C and leaves both within 11 mV of saturation there. At ss_1p08V_85C the pair keeps 28 mV, the cascode 82 mV with a gm/gds of 12, and the PMOS cascode 16 mV. The rest is the cascodes' share of the excess phase. Closing the window needs the NMOS stack out of the pair's Vgs or a cascode well above saturation at 85 C, which the stack at 1.08 V does not leave room for.
 
