@@ -38,6 +38,7 @@ CELL_ROWS = [
     ("nmos", 4, ["XMT1", "XMT0", "XMT2", "XMT3", "XMK"]),
     ("nmos", 2, ["XM1", "XM2"]),
     ("nmos", 3, ["XMX1", "XMX2"]),
+    ("nmos", 2, ["XMV1", "XMV2"]),
     ("nmos", 3, ["XM3", "XM4"]),
     ("nmos", 1, ["XML1", "XML2"]),
     ("nmos", 1, ["XMN2", "XMN3"]),
@@ -54,7 +55,7 @@ ROW_LENGTH = 150.0
 # Channel columns, left to right. Quiet bias and supply columns separate the ports, and each half of
 # a pair has neighbours like its twin's.
 COLUMN_ORDER = ["vdd", "icm", "outp", "itail", "inp", "vss", "inn", "ineg", "outn", "vcasc", "m1", "m2"]
-PAIRS = [("outp", "outn"), ("inp", "inn"), ("up", "un"), ("d1", "d2"), ("pa", "pc")]
+PAIRS = [("outp", "outn"), ("inp", "inn"), ("up", "un"), ("d1", "d2"), ("m1", "m2"), ("pa", "pc")]
 
 TRACK = 0.42        # M2 track pitch in a row
 COLUMN = 0.6        # M3 column pitch over the rows
@@ -81,7 +82,9 @@ STUB_PORTS = ["inp", "inn", "outp", "outn"]
 # Phase-lead capacitors of the cell whose drawn twins get extra coupling. The wiring on the cascode
 # sources adds delay that the schematic does not carry, and it raised the extracted Q by about a
 # fifth, so each input gets a plate stack onto the opposite cascode source beside its own pair's
-# row, which adds to the MIM's lead. LEAD_AREA is per stack and was set from the extraction.
+# row, which adds to the lead. A lead MIM that ends on a transistor's gate couples onto that
+# transistor's channel net, so its stack does too. LEAD_AREA is per stack and was set from the
+# extraction.
 LEAD = ["XCL1", "XCL2"]
 LEAD_AREA = 450.0
 
@@ -402,7 +405,7 @@ def draw_cell(layout, kit, ports):
         y = top + 0.4 + (2.0 if following != kind else 0.0)
     if wells:
         canvas.box("nwell", min(w[2] for w in wells) - 1.0, min(w[0] for w in wells), right + 1.0, max(w[1] for w in wells))
-    draw_leads(canvas, caps, spans)
+    draw_leads(canvas, devices, caps, spans)
 
     # resistors, upright, their pads run down or up to the tracks
     y += 1.0
@@ -479,14 +482,16 @@ def draw_cell(layout, kit, ports):
     return cell, columns, height, stub_y, tie_reach
 
 
-def draw_leads(canvas, caps, spans):
-    """For each LEAD capacitor, a stack of Metal3 and Metal5 on its top net around Metal4 on its
-    bottom net, left of the first row whose tracks hold both nets. Each fills its row's height, and
+def draw_leads(canvas, devices, caps, spans):
+    """For each LEAD capacitor, a stack of Metal3 and Metal5 on its top net around Metal4 on the net
+    it leads, left of the first row whose tracks hold both nets. Each fills its row's height, and
     all have the same area."""
     stacks = []
     for name, top, bottom, _ in caps:
         if name not in LEAD:
             continue
+        gated = [device[1] for device in devices.values() if device[2] == bottom and device[1] == device[3]]
+        bottom = gated[0] if gated else bottom
         for row_y, row_top, start, row in spans:
             ys = {net: ty for net, ty, _, _ in row}
             if top in ys and bottom in ys and all(row_y != used[0] for used in stacks):
@@ -635,9 +640,11 @@ def draw_matrix(canvas, kit, arrays, y0):
                 canvas.vias("v4", x + UNIT + 0.6, mim + 0.5, x + UNIT + 1.8, mim + UNIT - 0.5, 0.19, 0.29)
                 grounded.append((x, mim + UNIT))
 
-    # vss on Metal4: a strip in every gap between bands, joined under the two ring columns
+    # vss on Metal4: a strip under the matrix and in every gap between bands, joined under the two
+    # ring columns. The supply bar under the cells can sit lower than the matrix, so the bottom strip
+    # is drawn here and not left to that bar.
     gaps = [y0 - 7.5] + [(bases[r] + heights[r] + bases[r + 1]) / 2 for r in range(len(kinds) - 1)]
-    for gap in gaps[1:]:
+    for gap in gaps:
         canvas.box("m4", left, gap - 1.0, right, gap + 1.0)
     for c in (-half_x - 1, half_x + 1):
         x = c * PITCH + UNIT / 2
