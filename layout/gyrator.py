@@ -80,13 +80,13 @@ STUB = 28.0        # tall for the Via3 column on the cell's 0.26 um port, under 
 STUB_PORTS = ["inp", "inn", "outp", "outn"]
 
 # Phase-lead capacitors of the cell whose drawn twins get extra coupling. The wiring on the cascode
-# sources adds delay that the schematic does not carry, and it raised the extracted Q by about a
-# fifth, so each input gets a plate stack onto the opposite cascode source beside its own pair's
+# sources adds delay that the schematic does not carry, and it raised the extracted Q by a fifth to
+# a third, so each input gets a plate stack onto the opposite cascode source beside its own pair's
 # row, which adds to the lead. A lead MIM that ends on a transistor's gate couples onto that
 # transistor's channel net, so its stack does too. LEAD_AREA is per stack and was set from the
 # extraction.
 LEAD = ["XCL1", "XCL2"]
-LEAD_AREA = 450.0
+LEAD_AREA = 1200.0
 
 
 # netlists
