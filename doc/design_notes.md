@@ -217,3 +217,26 @@ The first `q` run at tt on the extracted core was killed by the kernel after 105
 ## Extracted core simulated finger by finger
 
 Magic extracts each finger of the drawn core as its own device, about 3,400 PSP instances against about a hundred in the schematic, and the `ac` bench at tt took 3 min 58 s of CPU on the extracted core against 22 s on the schematic. The calibration transient would have grown in proportion. Fingers with the same nets and geometry are exact copies, so layout/combine_fingers.py writes the extraction again with each such group as one instance with m, and the benches simulate that. Dummies with every terminal on one net are dropped, and every capacitance is kept. On the same extraction at tt and a fixed code of 77, the combined netlist gave the same g40 (1.2736), image rejection (31.16 dB) and pole (39.10 MHz) as the finger-by-finger one in 18 s. Summing the fingers into one device with ng instead moved g40 by 5% and the pole by 0.2%. We did not trace which of the PSP model's finger terms does this, so we use m, which gave identical figures. The kit's mismatch model scales its threshold and mobility terms with m.
+
+## Lead stacks for the gate-oxide lead
+
+With the third-cut cell merged, the layout script stopped with "no row holds both nets of XCL1". Each plate stack is drawn beside a row whose tracks carry both of the lead's nets, and the lead MIM now ends on the gate node m1, which no pair row carries. The stack's job is still to couple the input onto the opposite cascode source, so a lead MIM that ends on a transistor's gate now gets its stack onto that transistor's channel net (d2 for XCL1). The gate devices XMV1 and XMV2 have a common-centroid row of their own between the auxiliary pair and the cascodes, so the d1 and d2 columns keep their length, and m1 and m2 run as a track pair.
+
+The first extraction of that drawing failed every operating point. `ac` at tt stopped on "Transient op failed, timestep too small" at every trial, and `q` at tt reached code 9 in 20 minutes (extracted). The cell is 36 um taller for the 2 pF MIMs, so it now reaches below the matrix, and the vss bar under the cells moved down with it. The Metal4 strip under the matrix's bottom ring of dummies had been that bar, so the dummies were left on floating islands, which LVS does not see because only dummy MIMs sit on them. ngspice reported a singular matrix at those nets. The matrix now draws its own strip under the bottom ring, and `ac` at tt runs clean.
+
+The stacks of 450 um2 were sized for the 0.5 pF MIM lead. With the new cell `gyrator_core` at tt gave Q of 59.6 extracted against 43.1 on the schematic, and `q` at tt gave 60.3 at the trimmed code 63, 41% above the schematic's 42.65 at code 35. Stacks of 900 um2 gave 48.9 in `gyrator_core`, and 1200 um2 gives 43.7. With 1200 um2 per stack the extracted core gives these figures at tt:
+
+| Bench | Extracted | Schematic |
+|---|---|---|
+| `q` at the trimmed code | 42.86 (code 64) | 42.65 (code 35) |
+| `q` over all codes | 40.17 to 47.63 | 40.56 to 43.74 |
+| `ac` trimmed code | 64 | 35 |
+| `ac` pole for a notch on 36 MHz | 39.91 MHz | 40.74 MHz |
+| `ac` image rejection | 35.0 dB | 35.0 dB |
+| `ac` gain | 5.5 dB | 4.3 dB |
+
+At the same code the two differ by up to 8.9% (code 0). The core is 794.5 by 506.0 um (0.402 mm2), DRC is clean and LVS matches.
+
+## Cascode-source diffusion counted twice in the extraction
+
+Magic puts the whole diffusion of a node on a device whose source and drain share that node. The dummies show it on vss (about 1900 um2 on one dummy), and layout/combine_fingers.py drops them. The lead gate devices XMV1 and XMV2 also have source and drain on one net, so they stay, and one finger of each carries 55 to 65 um2 of source area and 0.7 to 0.8 mm of perimeter. The extracted d2 then has 163 um2 of diffusion where the schematic's devices give about 66 um2. That extra junction capacitance delays the pair's current like the wiring does, so part of the 1200 um2 of plate stack above makes up for capacitance that the silicon will not have, and the real core would come out with a lower Q than the extracted one. The stack should be sized again once the extraction gives such a device only its own diffusion.
