@@ -237,6 +237,8 @@ The stacks of 450 um2 were sized for the 0.5 pF MIM lead. With the new cell `gyr
 
 At the same code the two differ by up to 8.9% (code 0). The core is 794.5 by 506.0 um (0.402 mm2), DRC is clean and LVS matches.
 
+At the extremes the extracted core keeps more of the spread than the schematic. At ff_1p32V_m20C `ac` trims to code 5 with the pole at 39.73 MHz for a notch on 36 MHz, and `q` gives 78.6 there and 64.1 to 80.0 over all codes, against 62.0 to 65.3 on the schematic. At ss_1p08V_85C the DAC runs out before the resonance reaches 40 MHz, so `q` is read at code 127, where it gives 25.7 (25.7 to 29.8 over all codes) against 26.3 on the schematic. There `ac` ends its search at code 0 with -1.4 dB, because even code 127 leaves the pole under 36 MHz (extracted).
+
 ## Cascode-source diffusion counted twice in the extraction
 
 Magic puts the whole diffusion of a node on a device whose source and drain share that node. The dummies show it on vss (about 1900 um2 on one dummy), and layout/combine_fingers.py drops them. The lead gate devices XMV1 and XMV2 also have source and drain on one net, so they stay, and one finger of each carries 55 to 65 um2 of source area and 0.7 to 0.8 mm of perimeter. The extracted d2 then has 163 um2 of diffusion where the schematic's devices give about 66 um2. That extra junction capacitance delays the pair's current like the wiring does, so part of the 1200 um2 of plate stack above makes up for capacitance that the silicon will not have, and the real core would come out with a lower Q than the extracted one. The stack should be sized again once the extraction gives such a device only its own diffusion.
