@@ -12,60 +12,42 @@ Caunif is a self-calibrating image-reject filter for the 40 MHz first IF of a du
 
 ## Results
 
-Figures below are from the schematic (no block is drawn yet) and come from `signoff sim signoff/caunif.toml BENCH --corner CORNER` runs of the named bench on 2026-12-24, on the design as committed. CI reruns every bench that a row uses in `signoff run` (its 2026-12-24 run on a fresh clone gave the same corner figures); it does not run gm_codes and comparator_offset, which carry no row. "Worst" is the worst of the five corners of the limits file. Rows marked open stand on signoff/pending with their reason.
+Extracted figures come from a `signoff run signoff/caunif.toml` on 2026-12-24 of the design as committed (the drawn gyrator core's extraction, third-cut cell, segmented DAC). Schematic figures come from `signoff sim signoff/caunif.toml BENCH --corner CORNER --schematic` runs of the same day, whose core carries none of the drawn wiring (see doc/design_notes.md, "Wiring of the drawn core three times the estimate"), so they trim to lower codes. "Worst" is the worst of the five corners. Open rows stand on signoff/pending with their reason. Only `SIGNOFF PASS` is signed off, and the run ends in `SIGNOFF OPEN`.
 
-| Row | Limit | Typical | Worst corner | Bench | State |
-|---|---|---|---|---|---|
-| function_tt | >= 30 dB | 37.3 dB (code 46) | | calibration | met |
-| function | >= 30 dB | 37.3 dB | 23.6 dB at ss_1p08V_85C | calibration | open |
-| image_rejection | >= 30 dB | 37.3 dB | 24.5 dB at ss_1p08V_85C | ac | open |
-| notch | +-0.5% | -0.39% | -1.25% at ss_1p08V_85C, +0.95% at ff_1p32V_m20C | calibration | open |
-| gain | 5 to 15 dB | 7.5 dB | 2.0 dB at ss_1p08V_85C, 16.8 dB at ff_1p32V_m20C | ac | open |
-| noise | <= 90 nV/rtHz | 57.0 | 64.5 at ff_1p32V_85C | noise | met |
-| im3 | <= -40 dBc | -20.2 dBc | -10.3 dBc at ff_1p32V_m20C | im3 | open |
-| power | <= 3.6 mW (tt) | 3.15 mW | | power | met |
-| q_range | 35 to 70 | 40.2 to 43.4 | 26.3 to 29.2 at ss_1p08V_85C | q | open |
-| stability | >= 45 deg | 54.5 deg | 50.0 deg at ff_1p32V_m20C | stability | met |
-| startup | <= 5 us | 0.39 us | 0.58 us at ss_1p08V_85C | startup | met |
-| image_rejection_mismatch | >= 30 dB, 10 samples | 36.9 to 40.4 dB | | ac | met |
-| notch_mismatch | +-0.5%, 5 samples | -0.45% to +0.22% | | calibration | met |
-| logic_bench | 0 failures | 0 | | logic | met |
-| ir_yield, model_agreement | | not built | | model | open |
-| logic_setup, logic_hold, logic_route | | not built | | flow | open |
-| ir_stretch (stretch) | >= 40 dB | 37.3 dB | | ac | unmet |
-| im3_stretch (stretch) | <= -46 dBc | -20.2 dBc | -10.3 dBc at ff_1p32V_m20C | im3 | unmet |
+| Row | Limit | Typical, extracted | Typical, schematic | Worst corner, extracted | Bench | State |
+|---|---|---|---|---|---|---|
+| function_tt | >= 30 dB | 34.9 dB (code 65) | | | calibration | met |
+| function | >= 30 dB | 34.9 dB | | 2.9 dB at ss_1p08V_m20C | calibration | open |
+| image_rejection | >= 30 dB | 35.7 dB (code 63) | 35.0 dB (code 35) | 26.3 dB at ss_1p08V_85C | ac | open |
+| notch | +-0.5% | +0.70% | | -6.35% at ss_1p08V_m20C | calibration | open |
+| gain | 5 to 15 dB | 5.9 dB | 4.3 dB | 1.6 dB at ss_1p08V_85C, 4.7 dB at ff_1p32V_85C | ac | open |
+| noise | <= 90 nV/rtHz | 83.3 | | 95.9 at ff_1p32V_85C | noise | open |
+| im3 | <= -40 dBc | -38.3 dBc | | -17.6 dBc at ff_1p32V_m20C | im3 | open |
+| power | <= 3.6 mW (tt) | 3.33 mW | 3.24 mW | | power | met |
+| q_range | 35 to 70 | 47.0 to 48.3 (first codes) | 40.6 to 43.7 | 29.5 at ss_1p08V_85C, 81.7 at ff_1p32V_m20C | q | open |
+| stability | >= 45 deg | | 63.6 to 90.2 deg (three corners) | | stability | see CI |
+| startup | <= 5 us | 0.47 and 1.22 us | 0.30 and 1.37 us | | startup | met at tt |
+| image_rejection_mismatch | >= 30 dB, 10 samples | see CI | | | ac | |
+| notch_mismatch | +-0.5%, 5 samples | | | | calibration | open |
+| logic_bench | 0 failures | 0 | | | logic | met |
+| ir_yield, model_agreement | | not built | | | model | open |
+| logic_setup, logic_hold, logic_route | | not built | | | flow | open |
 
-The project's own benches carry no row:
+The extracted core's Q at the trimmed code at tt is 42.9 (code 64) against 42.7 on the schematic (code 35), within 10%. The schematic typical figures of image rejection, gain and Q are from the third-cut core's own runs, and the startup and power figures from the cell's and DAC's runs of the same day.
 
-| Bench | Figure | Typical |
-|---|---|---|
-| gm_codes | cell gm at codes 0, 64 and 127 | 1.60, 2.14 and 2.88 mS (-25.3% and +34.6% of code 64) |
-| gm_codes | largest and smallest gm step | 0.510% (at code 64) and 0.414% |
-| comparator_offset | residual offset after auto-zero, five mismatch samples | worst 0.155 mV at tt, 0.227 mV at ss_1p08V_m20C, 0.133 mV at ff_1p32V_85C |
-| comparator_offset | supply current when enabled, and when off | 69 uA and 2 nA |
-| ac | DC offset across node X, ten mismatch samples | -91 to +106 mV |
-
-The calibration at typical runs 16.9 us of pilot (19 trials of 32 cycles, the coarse search in 8-code steps) and takes about 10 minutes of ngspice.
+Rows of the project's own (signoff/caunif.toml) hold the DAC's steps (`gm_codes`, at most 0.55%), the code margin (8 to 119), the servo's offset at X, the comparator's path phase and residual offset, the cells' common-mode ring and the pilot's compression.
 
 ## Design summary
 
-Each gyrator cell is a lightly degenerated, cascoded NMOS pair at about 0.5 mA per device, with PMOS loads of which a fixed part follows the DAC and a trim part is set by a resistive-sense CMFB. A cross-coupled pair of long devices, whose tail copies the DAC's `ineg` output, sets the loaded Q. The DAC is one current-steering core in sixteen segments of eight codes, mirrored to both tails, both negative-conductance pairs and gm_input, and all of it hangs off a constant-gm reference on rppd. Each segment has its own binary cells, with an LSB that grows with the current so that the cell's gm moves by a nearly constant step per code, and the cells stay on once the code has passed their segment. While the comparator is enabled, gm_input runs at a quarter of its current so the 200 mVpp pilot does not compress the gyrator cells. The comparator has a CR lead network, an auto-zeroed preamplifier with output offset storage, a track and hold, and a StrongARM latch. doc/design_notes.md records how the design got here, and doc/design_review.rst the review findings and what covers each.
+Each gyrator cell is a cascoded NMOS pair in strong inversion (72u/0.75u, gm/Id near 10 at typical) whose cubic term is cancelled by a small cross-coupled auxiliary pair in weak inversion (derivative superposition). The auxiliary tail is shaped so that its current stays nearly constant with temperature, which holds the null from -20 to 85 C, and the cell's own IM3 at 27 mV per tone is -74.5, -73.1 and -72.5 dBc at -20, 27 and 85 C (`cell_im3`, tt). A defined loss, a small copy of the cell's own pair fed from the DAC in the tails' ratio, and a cross-coupled negative-conductance pair on another DAC output set the loaded Q. The delay of the pair and its cascodes is cancelled by a lead from each input into the opposite cascode source, made of a MIM in series with an NMOS gate, so that most of the lead follows the transistors rather than the MIM corner. PMOS loads are split into a fixed part and a trim part driven by a mirror-loaded CMFB amplifier.
 
-The DAC over the corners (schematic, `gm_codes` and `ac`):
+The DAC is one current-steering core in sixteen segments of eight codes, typed out by circuits/dac.py. The LSB of each segment grows with the current, so the cell's gm moves by a nearly constant step of 0.41 to 0.55% per code, and the cells stay on once the code has passed their segment. One core is mirrored to both tails, both negative-conductance pairs and gm_input, and all of it hangs off a constant-gm reference on rppd. While the comparator is enabled, gm_input runs at a quarter of its current so the 200 mVpp pilot does not compress the gyrator cells, and a servo of about 5 kHz holds the DC offset across node X. The comparator has an rppd and MIM lead network, a three-stage auto-zeroed preamplifier with output offset storage after the first and third stages, and a StrongARM latch.
 
-| Corner | gm steps | Trimmed code | DAC supply at code 64 |
-|---|---|---|---|
-| tt | 0.414% to 0.510% | 59 | 77.0 uA |
-| ss_1p08V_m20C | 0.436% to 0.543% | 104 | 57.9 uA |
-| ss_1p08V_85C | 0.355% to 0.477% | 121 | 81.8 uA |
-| ff_1p32V_m20C | 0.430% to 0.535% | 7 | 73.7 uA |
-| ff_1p32V_85C | 0.353% to 0.542% | 6 | 110.6 uA |
+The gyrator core (both cells, the Cg, C1 and C3 unit arrays and their dummy ring) is drawn by layout/gyrator.py, about 0.40 mm2. The benches simulate Magic's extraction of it, in which layout/combine_fingers.py merges identical fingers into one instance with m, and `signoff run signoff/gyrator.toml` checks its DRC, LVS and the resonance of the extracted core alone.
 
-The crossings trim to codes 76, 54, 44 and 63 (ss_1p08V_m20C_typ, ff_1p08V_85C, ss_bcs_1p08V_m20C, ff_wcs_1p32V_85C). The three codes outside 8 to 119 are on the pending list.
+![Gyrator core](doc/gyrator_layout.png)
 
-## Open items
-
-signoff/pending lists every row not met, with its measured figure, and every part of the specification not built yet: the Python model, the logic's OpenROAD flow, the gyrator layout and its extracted configuration, three of the four planted faults, and a DC servo at node X. `make test` prints it after the sign-off runs.
+doc/design_notes.md records how the design got here, doc/design_review.rst the review findings and the run that covers each, and doc/crossings.md the runs at the crossings of the specification's ranges.
 
 ## Tools
 
@@ -77,6 +59,8 @@ The project needs these on the machine (CI installs the Python packages itself):
 | ngspice 45 with XSPICE and its Icarus bridge (`ivlng.so`) | every bench, and the logic co-simulated through `d_cosim` |
 | Icarus Verilog 13 | the search logic's testbench and the `.vvp` that `d_cosim` loads |
 | Python 3 with NumPy and pytest | measurements, the calibration and stability benches, and their tests |
+| KLayout with its Python module (`$PYTHON_EXE`) | the gyrator core's layout script and its picture |
+| Magic and Netgen | the extraction and LVS that `signoff` runs on the drawn core |
 | IHP SG13G2 kit under `$PDK_ROOT` | devices, models and the standard cells that buffer the code |
 
 Two commands do all the set-up on a fresh machine:
