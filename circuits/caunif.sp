@@ -24,7 +24,7 @@ XBUF vdd vss xp xn outp outn ib4 buffer
 XCMP vdd vss outp outn clk az en ib5 cmp comparator
 
 * spare bias output, parked in a diode
-XMS ib6 ib6 vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=2.6u ps=2.6u
+XMS ib6 ib6 vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=2.6u ps=2.6u ; sinks the bias block's spare output
 
 * wire
 CW1 xp vss 30f

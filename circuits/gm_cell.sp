@@ -24,8 +24,8 @@ XCL1 inp m1 cap_cmim w=36u l=36u ; 2 pF, well above the gate, so the gate oxide 
 XCL2 inn m2 cap_cmim w=36u l=36u ; matches XCL1
 XMV1 d2 m1 d2 vss sg13_lv_nmos w=31.2u l=2u ng=8 ad=4.524p as=4.524p pd=33.52u ps=33.52u ; sized for no excess phase at tt
 XMV2 d1 m2 d1 vss sg13_lv_nmos w=31.2u l=2u ng=8 ad=4.524p as=4.524p pd=33.52u ps=33.52u ; matches XMV1
-XRV1 vdd m1 vss rhigh w=0.5u l=200u b=0
-XRV2 vdd m2 vss rhigh w=0.5u l=200u b=0
+XRV1 vdd m1 vss rhigh w=0.5u l=200u b=0 ; about 0.5 MOhm, DC path for the gate, far above the MIM's reactance at 40 MHz
+XRV2 vdd m2 vss rhigh w=0.5u l=200u b=0 ; matches XRV1
 
 * auxiliary pair
 * Cross-coupled and in weak inversion, it takes out the main pair's cubic term. Its tail is a fixed
@@ -76,20 +76,20 @@ XMI3 vref lad vdd vdd sg13_lv_pmos w=20u l=1u ng=2 ad=2.9p as=2.9p pd=20.58u ps=
 XMI4 vcp icm vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; 1:1
 
 * PMOS cascode bias: the loads keep I*R of Vsd, 0.15 V above saturation at ss_1p08V_85C
-XRS vdd acp vss rppd w=0.5u l=105u b=0
+XRS vdd acp vss rppd w=0.5u l=105u b=0 ; sets the loads' Vsd margin as I*R
 XMCR vcp vcp acp vdd sg13_lv_pmos w=10u l=0.3u ng=2 ad=1.45p as=1.45p pd=10.58u ps=10.58u ; replica of XMC1 at its density
 
 * reference: vref is a replica Vgs plus the tail's headroom
 XMR0 rbot rbot vss vss sg13_lv_nmos w=0.65u l=0.75u ng=1 ad=0.189p as=0.189p pd=1.88u ps=1.88u ; replica of XM1 at its density
-XR1 vref rbot vss rppd w=0.5u l=36u b=0
-XCB2 vref vss cap_cmim w=25.8u l=25.8u
-XCB3 vcp vdd cap_cmim w=25.8u l=25.8u
+XR1 vref rbot vss rppd w=0.5u l=36u b=0 ; the tail's headroom above the replica Vgs
+XCB2 vref vss cap_cmim w=25.8u l=25.8u ; 1 pF bypass, breaks the loop through the reference
+XCB3 vcp vdd cap_cmim w=25.8u l=25.8u ; 1 pF bypass of the PMOS cascode gate
 
 * common-mode sense
-XRC1 outp vcm vss rhigh w=0.5u l=200u b=0
-XRC2 outn vcm vss rhigh w=0.5u l=200u b=0
-XCF1 outp vcm cap_cmim w=8.2u l=8.2u
-XCF2 outn vcm cap_cmim w=8.2u l=8.2u
+XRC1 outp vcm vss rhigh w=0.5u l=200u b=0 ; about 0.5 MOhm, a small load on the node next to 1/Q
+XRC2 outn vcm vss rhigh w=0.5u l=200u b=0 ; matches XRC1
+XCF1 outp vcm cap_cmim w=8.2u l=8.2u ; 100 fF feed-forward, a zero near the CMFB crossover
+XCF2 outn vcm cap_cmim w=8.2u l=8.2u ; matches XCF1
 
 * CMFB amplifier
 * A mirror-loaded pair drives the trim gates. Its DC gain keeps the ring through both cells' common
