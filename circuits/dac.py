@@ -118,6 +118,29 @@ def half_cell(m):
     return lines
 
 
+def thermometer_lines():
+    """Inverters of the decoder's outputs, and s<k> = u<k> and not u<k+1>, with its complement.
+    u4 is b6 itself."""
+    def line(k, polarity):
+        return "b6t" if k == 4 and polarity else "b6n" if k == 4 else f"u{k}" if polarity else f"u{k}n"
+
+    out = []
+    for k in (1, 2, 3, 5, 6, 7):
+        out.append(f"XI{k}N u{k} u{k}n vss vss {NMOS_MIN} ; minimum")
+        out.append(f"XI{k}P u{k} u{k}n vdd vdd {PMOS_MIN} ; minimum")
+    for k in range(1, 7):
+        low, high = line(k, False), line(k + 1, True)
+        out += [
+            f"XS{k}P1 s{k}a {low} vdd vdd {PMOS_MIN} ; series pull-up",
+            f"XS{k}P2 s{k} {high} s{k}a vdd {PMOS_MIN} ; series pull-up",
+            f"XS{k}N1 s{k} {low} vss vss {NMOS_MIN} ; minimum",
+            f"XS{k}N2 s{k} {high} vss vss {NMOS_MIN} ; minimum",
+            f"XR{k}N s{k}n s{k} vss vss {NMOS_MIN} ; minimum",
+            f"XR{k}P s{k}n s{k} vdd vdd {PMOS_MIN} ; minimum",
+        ]
+    return out
+
+
 def netlist():
     units, rest = divmod(BASE, 16)
     code64 = BASE + sum(7 * SEGMENTS[k] + STEPS[k + 1] for k in range(8))
@@ -165,7 +188,7 @@ def netlist():
             f"XT{pin}N {pin}t {pin}n vss vss {NMOS_MIN} ; minimum",
             f"XT{pin}P {pin}t {pin}n vdd vdd {PMOS_MIN} ; minimum",
         ]
-    out += [""] + DECODER.rstrip("\n").split("\n") + [""] + odd_decoder()
+    out += [""] + DECODER.rstrip("\n").split("\n") + thermometer_lines() + [""] + odd_decoder()
     out += ["", "* base, always steered to the core"]
     out += [
         f"XUB ub n vss vss sg13_lv_nmos w={units}u l=20u ng={units} ad={number(0.1 * units)}p as={number(0.1 * units)}p "
@@ -221,54 +244,6 @@ XD7P3 u7n b4t vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.
 XD7N1 u7n b6t d7a vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; series pull-down
 XD7N2 d7a b5t d7b vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; series pull-down
 XD7N3 d7b b4t vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; series pull-down
-XI1N u1 u1n vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; minimum
-XI1P u1 u1n vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; minimum
-XI2N u2 u2n vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; minimum
-XI2P u2 u2n vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; minimum
-XI3N u3 u3n vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; minimum
-XI3P u3 u3n vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; minimum
-XI5N u5 u5n vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; minimum
-XI5P u5 u5n vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; minimum
-XI6N u6 u6n vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; minimum
-XI6P u6 u6n vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; minimum
-XI7N u7 u7n vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; minimum
-XI7P u7 u7n vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; minimum
-XS1P1 s1a u1n vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; series pull-up
-XS1P2 s1 u2 s1a vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; series pull-up
-XS1N1 s1 u1n vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; minimum
-XS1N2 s1 u2 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; minimum
-XR1N s1n s1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; minimum
-XR1P s1n s1 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; minimum
-XS2P1 s2a u2n vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; series pull-up
-XS2P2 s2 u3 s2a vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; series pull-up
-XS2N1 s2 u2n vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; minimum
-XS2N2 s2 u3 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; minimum
-XR2N s2n s2 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; minimum
-XR2P s2n s2 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; minimum
-XS3P1 s3a u3n vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; series pull-up
-XS3P2 s3 b6t s3a vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; series pull-up
-XS3N1 s3 u3n vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; minimum
-XS3N2 s3 b6t vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; minimum
-XR3N s3n s3 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; minimum
-XR3P s3n s3 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; minimum
-XS4P1 s4a b6n vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; series pull-up
-XS4P2 s4 u5 s4a vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; series pull-up
-XS4N1 s4 b6n vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; minimum
-XS4N2 s4 u5 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; minimum
-XR4N s4n s4 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; minimum
-XR4P s4n s4 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; minimum
-XS5P1 s5a u5n vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; series pull-up
-XS5P2 s5 u6 s5a vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; series pull-up
-XS5N1 s5 u5n vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; minimum
-XS5N2 s5 u6 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; minimum
-XR5N s5n s5 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; minimum
-XR5P s5n s5 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; minimum
-XS6P1 s6a u6n vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; series pull-up
-XS6P2 s6 u7 s6a vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; series pull-up
-XS6N1 s6 u6n vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; minimum
-XS6N2 s6 u7 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; minimum
-XR6N s6n s6 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; minimum
-XR6P s6n s6 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; minimum
 """
 
 TAIL = """* core mirror input, 6 units of {core_unit} uA at code 64
