@@ -58,8 +58,8 @@ finding yet, the table says so, and the item is on signoff/pending.
      - high
      - The DAC is specified in gm. It runs through sixteen segments of eight codes whose LSB
        grows with the current, so the gm steps stay at or under 0.55% at every corner while the
-       range spans -26% to +35% of the code-64 gm at typical. The trimmed codes still fall one or
-       two codes short of the spare codes at ff_1p32V_85C, ff_1p32V_m20C and ss_1p08V_85C.
+       range spans -26% to +35% of the code-64 gm at typical. On the extracted core the trimmed
+       codes run from 12 to 124, so ss_1p08V_85C is still five codes short of its spare codes.
      - ``gm_codes`` (the project's own bench) and ``ac`` at every corner
    * - 7
      - Ringing after a 32-code step can outlast the 32-cycle wait and keep a wrong bit.

@@ -270,3 +270,7 @@ Magic puts the whole diffusion of a node on a device whose source and drain shar
 ## Calibration and .ac search part with the third-cut cell
 
 With the third-cut cell, the segmented DAC and the extracted core, a signoff run of `calibration` gave code 65 at tt where the `ac` bench's search gave 63 (notch +0.70%), 95 against 107 at ss_1p08V_m20C (-6.35%) and 119 against 124 at ss_1p08V_85C (-2.95%), and 14 against 13 at ff_1p32V_m20C (+0.20%). With the second-cut cell and the binary DAC on the extracted core both gave 60 at tt (-0.36%). The cause is not traced yet. Candidates are the pilot's compression of the new cell at the slow corners, the lead's new phase at 36 MHz, and the DAC's settling after each code step within the 32 pilot cycles.
+
+## CI twice over its CPU budget
+
+`.ci/run` on a fresh clone on 2026-12-24 took 51 minutes of wall time and 398 CPU-minutes, against 206 for the run before the segmented DAC and the third-cut cell went in. Calibration took about 17 CPU-minutes a run against 7 at tt before, im3 56 minutes for five corners, startup about 10 a corner and compression about 9. The segmented DAC carries its decoder, its segment selects and a steering pair for every cell group, so every transient steps several hundred more devices, and `gm_codes` showed each operating point taking about 700 gmin steps on about 760 transistor models. This is not fixed yet. The DAC's digital part could be made smaller (one decoder for the segments instead of gates per cell group) before any bench is cut, and the calibration's own .ac search and held-code sweep could share one operating point.
