@@ -117,15 +117,19 @@ the shortest simulation that shows it, where the part exists.
      - The gyrator cells miss the IM3 budget, and 5 mS per device into floating capacitors
        costs more current than the power budget holds. Held.
      - high
-     - Not fixed. ``im3`` measures -20 dBc at typical against -40 dBc.
-     - ``im3``; pending
+     - The cells now cancel their cubic term with a cross-coupled auxiliary pair (finding 11 of
+       the second review) at 1.17 mA each. ``im3`` on the extracted core still gives -38.3 dBc at
+       typical and -17.6 dBc at ff_1p32V_m20C, so the row is on the pending list.
+     - ``cell_im3``; ``im3`` at every corner; pending
    * - 13
      - Node X multiplies the input pair's offset by Gm_in times R_X, 20 to 40, and no row sees
        it at low supply. Held: the ``ac`` bench's X offset was -91 to +106 mV over ten mismatch
        samples at typical.
      - high
-     - Not built yet. A slow differential servo at X is on the pending list.
-     - ``ac`` prints ``x_offset_mv`` in every mismatch sample; no run at the slow cold corner yet
+     - A slow differential servo at X, its corner near 5 kHz. The CI run of 2026-12-24 gives -7.7
+       to +4.0 mV over ten samples at typical and -6.5 to +4.5 mV over five at ss_1p08V_m20C.
+     - ``ac`` prints ``x_offset_mv`` in every mismatch sample (rows ``x_offset`` and
+       ``x_offset_cold``)
    * - 14
      - Ringing can spoil a bisection decision, and the bisection has no overlap to repair it.
        Held in the logic bench's model.
@@ -138,9 +142,9 @@ the shortest simulation that shows it, where the part exists.
      - The image-rejection rows can pass on the schematic core while the drawn core, which the
        specification requires, is below 30 dB.
      - high
-     - Not built yet. The gyrator layout, its configuration of kind analog, and the use of its
-       extracted netlist in ``ac``, ``q`` and ``calibration`` are on the pending list.
-     - none yet
+     - The gyrator core is drawn and checked by signoff/gyrator.toml (DRC, LVS, extraction and
+       the core's resonance), and every bench of signoff/caunif.toml simulates its extraction.
+     - ``signoff run signoff/gyrator.toml``; every bench of signoff/caunif.toml
 
 Review of the second cut
 ------------------------
