@@ -53,7 +53,7 @@ CPU minutes of that run, from each run folder's first and last file times (8 cor
 | noise | 5 | 4 |
 | power | 1 | 1 |
 
-For `q` and `im3` the times run from the deck's command file to its log, before their post scripts. The whole run took 51 minutes of wall time and 398 CPU-minutes, twice CI's budget of 200, which is on signoff/pending.
+For `q` and `im3` the times run from the deck's command file to its log, before their post scripts. The whole run took 51 minutes of wall time and 398 CPU-minutes, twice CI's budget of 200. A second `.ci/run` on a fresh clone the same day took 66 minutes and 453 CPU-minutes, and its calibrations at both ff corners did not finish within 30 minutes, so function and notch had no figure there. Both are on signoff/pending.
 
 ## Design summary
 
