@@ -9,10 +9,14 @@ Vs2 tone sn dc 0 sin(0 10m 40.5e6)
 
 .include benches/trim.ctl
 
+* Steps of 0.4 ns (62 a period at 40 MHz) give the IM3 of 0.1 ns steps within 0.02 dB in a third
+* of the time (tt, extracted core).
+.options klu
+
 .control
 set wr_singlescale
 save v(outp) v(outn)
-tran 0.1n 4.5u 0 0.1n
+tran 0.4n 4.5u 0 0.4n
 let out = v(outp) - v(outn)
 wrdata im3.txt out
 .endc

@@ -48,9 +48,11 @@ Abridge_in [ low low low low low low low low cmp startd rstd clk ]
 Asearch [ dci6 dci5 dci4 dci3 dci2 dci1 dci0 dmanual dcmp dstart drst dclk ]
 + [ ddone den_l daz_l dhalf_l dc6 dc5 dc4 dc3 dc2 dc1 dc0 ] search
 .model search d_cosim simulation="ivlng" sim_args=["search.vvp"] delay=10p
+* The logic's edges take 0.2 ns, like the clock's. With 50 ps edges the step failed at tt as done,
+* en and half switched together.
 Abridge_out [ ddone den_l daz_l dhalf_l dc6 dc5 dc4 dc3 dc2 dc1 dc0 ]
 + [ done den daz dhalf d6 d5 d4 d3 d2 d1 d0 ] to_pins
-.model to_pins dac_bridge(out_low=0 out_high={vdd_value} out_undef={threshold} t_rise=50p t_fall=50p)
+.model to_pins dac_bridge(out_low=0 out_high={vdd_value} out_undef={threshold} t_rise=0.2n t_fall=0.2n)
 
 .control
 set num_threads=1

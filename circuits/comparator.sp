@@ -12,8 +12,10 @@ XMB6 pbias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68
 
 * reference level, a quarter of vdd
 XRV1 vdd vref vss rhigh w=0.5u l=152u b=0 $ 450 kOhm, 2 uA in the divider
-XRV2 vref vbot vss rhigh w=0.5u l=50.7u b=0 $ 150 kOhm
-XMV0 vbot en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ cuts the divider when disabled
+XRV2 vref vss vss rhigh w=0.5u l=50.7u b=0 $ 150 kOhm
+* The divider stays on while the comparator is off. Cut, it let vref rise to vdd, and after enable
+* the lead network's 17 pF took several microseconds to pull it back through 112 kOhm, with the
+* preamplifier and latch pairs nearly off meanwhile.
 XCV0 vref vss cap_cmim w=20u l=20u $ 0.6 pF holds vref against switch charge
 CW0 vref vss 5f $ wire
 

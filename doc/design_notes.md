@@ -267,9 +267,11 @@ At the extremes the extracted core keeps more of the spread than the schematic. 
 
 Magic puts the whole diffusion of a node on a device whose source and drain share that node. The dummies show it on vss (about 1900 um2 on one dummy), and layout/combine_fingers.py drops them. The lead gate devices XMV1 and XMV2 also have source and drain on one net, so they stay, and one finger of each carries 55 to 65 um2 of source area and 0.7 to 0.8 mm of perimeter. The extracted d2 then has 163 um2 of diffusion where the schematic's devices give about 66 um2. That extra junction capacitance delays the pair's current like the wiring does, so part of the 1200 um2 of plate stack above makes up for capacitance that the silicon will not have, and the real core would come out with a lower Q than the extracted one. The stack should be sized again once the extraction gives such a device only its own diffusion.
 
-## Calibration and .ac search part with the third-cut cell
+## Calibration and .ac search part: the comparator's reference
 
-With the third-cut cell, the segmented DAC and the extracted core, a signoff run of `calibration` gave code 65 at tt where the `ac` bench's search gave 63 (notch +0.70%), 95 against 107 at ss_1p08V_m20C (-6.35%) and 119 against 124 at ss_1p08V_85C (-2.95%), and 14 against 13 at ff_1p32V_m20C (+0.20%). With the second-cut cell and the binary DAC on the extracted core both gave 60 at tt (-0.36%). The cause is not traced yet. Candidates are the pilot's compression of the new cell at the slow corners, the lead's new phase at 36 MHz, and the DAC's settling after each code step within the 32 pilot cycles.
+With the third-cut cell, the segmented DAC and the extracted core, a signoff run of `calibration` gave code 65 at tt where the `ac` bench's search gave 63 (notch +0.70%), 95 against 107 at ss_1p08V_m20C (-6.35%) and 119 against 124 at ss_1p08V_85C (-2.95%). A transient of the search at ss_1p08V_m20C that wrote out the comparator's nodes showed the cause. The divider that makes vref was cut while the comparator was off, so vref sat at vdd. After enable it had to pull the lead network back to a quarter of vdd through the divider's 112 kOhm, and the two 7 pF blocking capacitors and the 1.15 pF lead capacitors make that a time constant of about 1.9 us. At 1.2 us into the search vref was still at 0.80 V instead of 0.27 V. Meanwhile the preamplifier's PMOS inputs were nearly off (no output at codes 127 and 119), and the latch's PMOS inputs, which sit on vref, took longer than the half period to resolve. The latch then followed the input for about 10 ns after the edge, so decisions came out with the wrong sign, and at code 95 a +76 mV input gave a lag.
+
+The divider now stays on while the comparator is off (2.4 uW), so enable does not move vref. `calibration` at ss_1p08V_m20C now gives code 108 against 107 from the .ac search, a notch error of +0.13% and 36.4 dB (`signoff sim signoff/caunif.toml calibration --corner ss_1p08V_m20C` on the extracted core, 2026-12-24).
 
 ## CI twice over its CPU budget
 
