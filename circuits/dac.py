@@ -91,53 +91,58 @@ def odd_decoder():
     return lines
 
 
+def steering(name, cell, high, low, on, off, width=1, reason="short switch, small drop"):
+    """A pair of switches that takes the cell to node high while gate on is high, else to node low."""
+    size = (f"w={number(width)}u l=0.13u ad={number(0.34 * width)}p as={number(0.34 * width)}p "
+            f"pd={number(2 * (width + 0.34))}u ps={number(2 * (width + 0.34))}u")
+    return [
+        f"X{name}T {high} {on} {cell} vss sg13_lv_nmos {size} ; {reason}",
+        f"X{name}N {low} {off} {cell} vss sg13_lv_nmos {size} ; matches X{name}T",
+    ]
+
+
+def line_node(k):
+    return "g" if k == 0 else "vdd" if k == 16 else f"m{k}"
+
+
+def segment_lines():
+    lines = ["* segment lines, m<k> on the core from segment k upward"]
+    for k in range(1, 16):
+        lines += steering(f"L{k}", f"m{k}", "g", "vdd", *thermometer(k), width=2,
+                          reason="carries up to eight LSBs of its segment")
+    lines.append("* wire along two segments' cells")
+    lines += [f"CM{k} m{k} vss 10f" for k in range(1, 16)]
+    return lines
+
+
 def segment_bits(k):
     lsb = SEGMENTS[k]
     lines = [f"* segment {k}: LSB of {lsb}/16 unit"]
-    enter = thermometer(k) if k else None
-    above = thermometer(k + 1) if k < 15 else None
     for bit in range(3):
         count = lsb << bit
         name = f"{k}b{bit}"
         lines += fine(name, f"x{name}", count)
-        if enter is None:
-            switch = f"b{bit}t {above[0]} b{bit}n {above[1]} dac_steer_or"
-        elif above is None:
-            switch = f"{enter[0]} b{bit}t {enter[1]} b{bit}n dac_steer_and"
-        else:
-            switch = f"{enter[0]} b{bit}t {above[0]} {enter[1]} b{bit}n {above[1]} dac_steer"
-        lines.append(f"XS{name} x{name} g vdd vss {switch} ; bit {bit}, {count}/16 unit")
+        lines += steering(f"S{name}", f"x{name}", line_node(k), line_node(k + 1), f"b{bit}t", f"b{bit}n")
     return lines
 
 
 def half_cell(m):
     half = HALVES[m]
     lines = fine(f"H{m}", f"xH{m}", half)
-    select = {0: "u1n halfn u1", 7: "u7 halfn u7n"}.get(m, f"s{m} halfn s{m}n")
-    lines.append(f"XSH{m} xH{m} g vdd vss halft {select} dac_steer_and ; half LSB for codes {16 * m} to {16 * m + 15}, {half}/16 unit")
+    node = "m14" if m == 7 else f"h{m}"
+    lines += steering(f"SH{m}", f"xH{m}", node, "vdd", "halft", "halfn")
+    if m < 7:
+        above, below = thermometer(2 * m + 2)
+        lines += steering(f"LH{m}", node, "vdd", line_node(2 * m), above, below)
     return lines
 
 
-def thermometer_lines():
-    """Inverters of the decoder's outputs, and s<k> = u<k> and not u<k+1>, with its complement.
-    u4 is b6 itself."""
-    def line(k, polarity):
-        return "b6t" if k == 4 and polarity else "b6n" if k == 4 else f"u{k}" if polarity else f"u{k}n"
-
+def inverted_lines():
+    """True lines of the decoder's outputs. u4 is b6 itself."""
     out = []
     for k in (1, 2, 3, 5, 6, 7):
         out.append(f"XI{k}N u{k} u{k}n vss vss {NMOS_MIN} ; minimum")
         out.append(f"XI{k}P u{k} u{k}n vdd vdd {PMOS_MIN} ; minimum")
-    for k in range(1, 7):
-        low, high = line(k, False), line(k + 1, True)
-        out += [
-            f"XS{k}P1 s{k}a {low} vdd vdd {PMOS_MIN} ; series pull-up",
-            f"XS{k}P2 s{k} {high} s{k}a vdd {PMOS_MIN} ; series pull-up",
-            f"XS{k}N1 s{k} {low} vss vss {NMOS_MIN} ; minimum",
-            f"XS{k}N2 s{k} {high} vss vss {NMOS_MIN} ; minimum",
-            f"XR{k}N s{k}n s{k} vss vss {NMOS_MIN} ; minimum",
-            f"XR{k}P s{k}n s{k} vdd vdd {PMOS_MIN} ; minimum",
-        ]
     return out
 
 
@@ -150,10 +155,12 @@ def netlist():
         "* 7-bit current-steering DAC in sixteen segments, one core mirrored to five outputs",
         ".subckt dac vdd vss b0 b1 b2 b3 b4 b5 b6 half iref itail1 itail2 ineg1 ineg2 iin",
         "* The top four bits pick a segment of eight codes and the low three bits step within it. Each segment",
-        "* has its own binary cells with an LSB that grows with the current, and once the code passes a",
-        "* segment its cells stay on, so only the step cell of the next segment changes state at a boundary",
-        "* and the core current never jumps. Cells that are off are dumped to vdd, so nodes n and nq never",
-        "* move with the code.",
+        "* has its own binary cells with an LSB that grows with the current. Every segment k has a line node",
+        "* m<k> that is on the core from segment k upward and on vdd below it, and each bit cell of segment k",
+        "* goes to m<k> while its bit is high and to m<k+1> while it is low. Past segment k both nodes are on",
+        "* the core, so a cell that carried current keeps carrying it when the code crosses a boundary, and only",
+        "* the step cell of the new segment, tied to its own line node, is added. Cells that are off are dumped",
+        "* to vdd, so nodes n and nq never move with the code.",
         "",
         "* reference",
         "* A unit cell is 1u/20u and carries iref/76, 33 nA at 2.5 uA. The stacked diode at iref biases every",
@@ -188,7 +195,8 @@ def netlist():
             f"XT{pin}N {pin}t {pin}n vss vss {NMOS_MIN} ; minimum",
             f"XT{pin}P {pin}t {pin}n vdd vdd {PMOS_MIN} ; minimum",
         ]
-    out += [""] + DECODER.rstrip("\n").split("\n") + thermometer_lines() + [""] + odd_decoder()
+    out += [""] + DECODER.rstrip("\n").split("\n") + inverted_lines() + [""] + odd_decoder()
+    out += [""] + segment_lines()
     out += ["", "* base, always steered to the core"]
     out += [
         f"XUB ub n vss vss sg13_lv_nmos w={units}u l=20u ng={units} ad={number(0.1 * units)}p as={number(0.1 * units)}p "
@@ -198,10 +206,9 @@ def netlist():
     if rest:
         out += fine("B", "xb", rest)
     out += ["XSB g vdd xb vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; always on, keeps the cell drains alike",
-            "", "* segment steps, on from their segment upward"]
+            "", "* segment steps, on their own line node"]
     for k in range(1, 16):
-        out += fine(f"E{k}", f"xE{k}", STEPS[k])
-        out.append(f"XSE{k} xE{k} g vdd vss {' '.join(thermometer(k))} dac_steer_one ; {STEPS[k]}/16 unit, step into segment {k}")
+        out += fine(f"E{k}", f"m{k}", STEPS[k])
     for k in range(16):
         out += [""] + segment_bits(k)
     out += ["", "* half-LSB cells, each for two segments"]
@@ -211,7 +218,7 @@ def netlist():
     return "\n".join(out) + "\n"
 
 
-DECODER = """* decoder of b4 to b6, u<m> is high from code 16m upward and s<m> for codes 16m to 16m+15
+DECODER = """* decoder of b4 to b6, u<m> is high from code 16m upward
 XD1P1 d1a b4t vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; series pull-up
 XD1P2 d1b b5t d1a vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; series pull-up
 XD1P3 u1n b6t d1b vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; series pull-up
@@ -277,38 +284,6 @@ C5 n vss 10f
 C6 nq vss 30f
 C7 qd vss 30f
 .ends dac
-
-* Steering switches of one cell group: to the core g while a and (b or c), else to vdd
-.subckt dac_steer x g vdd vss a b c an bn cn
-XA y a x vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; short switch, small drop
-XB g b y vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; short switch, small drop
-XC g c y vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; short switch, small drop
-XAN vdd an x vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; matches XA
-XBN z bn x vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; matches XB
-XCN vdd cn z vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; matches XC
-.ends dac_steer
-
-* to g while a and b
-.subckt dac_steer_and x g vdd vss a b an bn
-XA y a x vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; short switch, small drop
-XB g b y vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; short switch, small drop
-XAN vdd an x vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; matches XA
-XBN vdd bn x vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; matches XB
-.ends dac_steer_and
-
-* to g while b or c
-.subckt dac_steer_or x g vdd vss b c bn cn
-XB g b x vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; short switch, small drop
-XC g c x vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; short switch, small drop
-XBN z bn x vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; matches XB
-XCN vdd cn z vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; matches XC
-.ends dac_steer_or
-
-* to g while a
-.subckt dac_steer_one x g vdd vss a an
-XA g a x vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; short switch, small drop
-XAN vdd an x vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; matches XA
-.ends dac_steer_one
 """
 
 if __name__ == "__main__":
