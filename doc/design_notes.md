@@ -274,3 +274,32 @@ With the third-cut cell, the segmented DAC and the extracted core, a signoff run
 ## CI twice over its CPU budget
 
 `.ci/run` on a fresh clone on 2026-12-24 took 51 minutes of wall time and 398 CPU-minutes, against 206 for the run before the segmented DAC and the third-cut cell went in. Calibration took about 17 CPU-minutes a run against 7 at tt before, im3 56 minutes for five corners, startup about 10 a corner and compression about 9. The likely cause, not yet measured bench by bench, is the segmented DAC. It carries its decoder, its segment selects and a steering pair for every cell group, so every transient steps several hundred more devices, and `gm_codes` showed each operating point taking about 700 gmin steps on about 760 transistor models. This is not fixed yet. The DAC's digital part could be made smaller (one decoder for the segments instead of gates per cell group) before any bench is cut, and the calibration's own .ac search and held-code sweep could share one operating point.
+
+## DAC switches dominated every whole-filter run
+
+The sixteen-segment DAC had a one-hot select for every pair of segments and a steering subcircuit of four to six switches for every cell group, 682 MOS devices once expanded, where the rest of the filter has about 400. A 1 us calibration transient at tt spent 73 s in analysis, and 28 s with ideal sources in place of the DAC. We now steer through line nodes. Each segment k from 1 to 15 has a node m<k>, which a switch pair ties to the core node g while the thermometer line of segment k is high and to vdd otherwise (m<0> is g itself). A bit cell of segment k goes to m<k> while its bit is high and to m<k+1> while it is low, so it needs one switch pair on its own bit. In segment m every cell below m is on through one of the two nodes, the bits of segment m follow the code, and the step cell of segment k sits on m<k> with no switch of its own. When the code enters segment k, the bits of segment k-1 move from m<k-1> to m<k>, both already on the core, so only the step cell is added. Each half-LSB cell is steered by `half` to a node h<m>, which goes to vdd from segment 2m+2 upward and to m<2m> below it (the last cell goes to m<14> directly).
+
+The cells, their sizes and the table are those of the old DAC. tests/test_dac_netlist.py walks the switches of dac.sp for every code with `half` low and high, checks the sixteenths that reach g against the table, and checks that each segment boundary adds only its step cell. The line switches are 2u/0.13u because each carries up to eight LSBs of its segment. At ss_1p08V_m20C and code 127 the operating point puts m<15> 42 mV and the drain of its largest bit 64 mV under g, which leaves the cell cascodes about 0.3 V across them.
+
+| Devices | Before | After |
+|---|---|---|
+| Reference, cascode bias, core mirror and outputs | 25 | 25 |
+| Bit inverters | 32 | 32 |
+| Thermometer decoder | 104 | 104 |
+| Segment selects | 36 | 0 |
+| Steering switches | 338 | 156 |
+| Base | 5 | 5 |
+| Switched cells and their cascodes | 142 | 142 |
+| Total | 682 | 464 |
+
+`gm_codes` (schematic) gives the end gm within 0.02% of the old DAC's, and every step stays positive:
+
+| Corner | Largest step before | Largest step after | Smallest step after | gm at codes 0 and 127 after |
+|---|---|---|---|---|
+| tt | 0.5101% (code 64) | 0.5099% (code 64) | 0.414% | 1.5977 and 2.8787 mS |
+| ss_1p08V_m20C | 0.5430% (code 88) | 0.5426% (code 88) | 0.436% | 1.3551 and 2.5492 mS |
+| ff_1p32V_85C | 0.5423% (code 0) | 0.5422% (code 39) | 0.353% | 1.8445 and 3.3747 mS |
+
+The old DAC gave 1.5977 and 2.8788 mS at tt, 1.3551 and 2.5494 mS at ss_1p08V_m20C and 1.8446 and 3.3751 mS at ff_1p32V_85C. `ac` at tt trims to code 63 with 35.7 dB of image rejection and 5.9 dB of gain (extracted core), as before. The calibration transient above, run side by side with the old DAC's, spends 61.0 s in analysis against 73.3 s, and `gm_codes` takes 4.6, 5.4 and 3.3 minutes of one core at tt, ss_1p08V_m20C and ff_1p32V_85C against 6.5, 7.2 and 5.2.
+
+We also tried the DAC without the cascodes of the switched cells, so that the bit switch or the line switch would hold each cell's drain. `gm_codes` at tt then gave a largest step of 0.611% at code 0, and gm at code 64 rose by 5.8% (2.2633 against 2.1392 mS). The cells' drains then sit at the switch nodes, 0.67 to 0.75 V at tt, while the reference diode XQ that sets their gate has its drain at 0.13 V, so every sixteenth cell carries more than its share against the base and the table moves. Those nodes also follow g, which falls by 50 mV from code 64 to 127. The cascodes stay.
