@@ -132,12 +132,12 @@ def half_cell(m):
     node = "m14" if m == 7 else f"h{m}"
     lines += steering(f"SH{m}", f"xH{m}", node, "vdd", "halft", "halfn")
     if m < 7:
-        above, below = thermometer(2 * m + 2)
-        lines += steering(f"LH{m}", node, "vdd", line_node(2 * m), above, below)
+        line, inverse = thermometer(2 * m + 2)
+        lines += steering(f"LH{m}", node, "vdd", line_node(2 * m), line, inverse)
     return lines
 
 
-def inverted_lines():
+def decoder_inverters():
     """True lines of the decoder's outputs. u4 is b6 itself."""
     out = []
     for k in (1, 2, 3, 5, 6, 7):
@@ -195,7 +195,7 @@ def netlist():
             f"XT{pin}N {pin}t {pin}n vss vss {NMOS_MIN} ; minimum",
             f"XT{pin}P {pin}t {pin}n vdd vdd {PMOS_MIN} ; minimum",
         ]
-    out += [""] + DECODER.rstrip("\n").split("\n") + inverted_lines() + [""] + odd_decoder()
+    out += [""] + DECODER.rstrip("\n").split("\n") + decoder_inverters() + [""] + odd_decoder()
     out += [""] + segment_lines()
     out += ["", "* base, always steered to the core"]
     out += [
