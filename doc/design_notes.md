@@ -300,6 +300,6 @@ The cells, their sizes and the table are those of the old DAC. tests/test_dac_ne
 | ss_1p08V_m20C | 0.5430% (code 88) | 0.5426% (code 88) | 0.436% | 1.3551 and 2.5492 mS |
 | ff_1p32V_85C | 0.5423% (code 0) | 0.5422% (code 39) | 0.353% | 1.8445 and 3.3747 mS |
 
-The old DAC gave 1.5977 and 2.8788 mS at tt, 1.3551 and 2.5494 mS at ss_1p08V_m20C and 1.8446 and 3.3751 mS at ff_1p32V_85C. `ac` at tt trims to code 63 with 35.7 dB of image rejection and 5.9 dB of gain (extracted core), as before. The calibration transient above, run side by side with the old DAC's, spends 61.0 s in analysis against 73.3 s, and `gm_codes` takes 4.6, 5.4 and 3.3 minutes of one core at tt, ss_1p08V_m20C and ff_1p32V_85C against 6.5, 7.2 and 5.2.
+The old DAC gave 1.5977 and 2.8788 mS at tt, 1.3551 and 2.5494 mS at ss_1p08V_m20C and 1.8446 and 3.3751 mS at ff_1p32V_85C. `ac` at tt trims to code 63 with 35.7 dB of image rejection and 5.9 dB of gain (extracted core), as before. In two runs side by side with the old DAC, the calibration transient above spends 61.0 and 62.4 s in analysis against 73.3 and 74.8 s, and `gm_codes` takes 4.6, 5.4 and 3.3 minutes of one core at tt, ss_1p08V_m20C and ff_1p32V_85C against 6.5, 7.2 and 5.2.
 
 We also tried the DAC without the cascodes of the switched cells, so that the bit switch or the line switch would hold each cell's drain. `gm_codes` at tt then gave a largest step of 0.611% at code 0, and gm at code 64 rose by 5.8% (2.2633 against 2.1392 mS). The cells' drains then sit at the switch nodes, 0.67 to 0.75 V at tt, while the reference diode XQ that sets their gate has its drain at 0.13 V, so every sixteenth cell carries more than its share against the base and the table moves. Those nodes also follow g, which falls by 50 mV from code 64 to 127. The cascodes stay.
