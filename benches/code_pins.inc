@@ -22,6 +22,7 @@ R6 e6 d6 100
 Rhalf ehalf dhalf 100
 Ren een den 100
 Raz daz 0 100
+Rsample dsample 0 100
 
 * clock, held low unless a deck runs it; rising edge on the pilot's rising zero crossing
 Vclk clkd 0 pulse(0 {vdd*clocked} 27.6778n 0.2n 0.2n 13.6889n 27.7778n)

@@ -19,7 +19,9 @@ Bsn sn 0 V=0.35-0.5*({center}+{span}*(min(max((time-{ta})/({tb}-{ta}),0),1)-0.5)
 Rp sp inp 5k
 Rn sn inn 5k
 
-X1 vdd 0 inp inn clk az en ibias cmp comparator
+* latch strobe over the 32nd cycle
+Vsample sample 0 PWL(0 0 {t0+30.5*per} 0 {t0+30.5*per+0.2n} {clocked*vdd})
+X1 vdd 0 inp inn clk az en ibias cmp sample comparator
 
 * KLU and 0.1 ns steps leave the trip point within one bisection step of a run at 50 ps, while
 * 0.4 ns steps moved it by three steps in one sample.
@@ -64,9 +66,8 @@ set pin_gain = "$&pin_gain"
 set align = "$&align"
 
 * Bisection on the amplitude at the source, one trial of 32 cycles each, with
-* the sine phased to peak at the latch on each edge. Only the 32nd decision is
-* read, as in the search, because the latch keeps some memory of the decisions
-* before it. cmp = 1 above the trip amplitude.
+* the sine phased to peak at the latch on each edge. The latch fires on the 32nd
+* edge alone, as in the search. cmp = 1 above the trip amplitude.
 alterparam phase = $align
 alterparam clocked = 1
 alterparam span = 0

@@ -25,7 +25,7 @@ Cmix2 outn 0 1p
 Ven en 0 {vdd}
 Raz az 0 100
 Rclk clk 0 50
-XCMP vdd 0 outp outn clk az en ib5 cmp comparator
+XCMP vdd 0 outp outn clk az en ib5 cmp en comparator
 Ccmp cmp 0 5f
 
 .control

@@ -18,7 +18,7 @@ Cpin2 b2 0 0.66p
 Cac1 b1 inp 10n
 Cac2 b2 inn 10n
 
-XDUT vdd 0 inp inn outp outn clk cmp d0 d1 d2 d3 d4 d5 d6 dhalf daz den caunif
+XDUT vdd 0 inp inn outp outn clk cmp d0 d1 d2 d3 d4 d5 d6 dhalf daz den dsample caunif
 
 * mixer-input model
 Rmix outp outn 10k

@@ -46,12 +46,12 @@ Abridge_in [ low low low low low low low low cmp startd rstd clk ]
 + [ dci6 dci5 dci4 dci3 dci2 dci1 dci0 dmanual dcmp dstart drst dclk ] to_logic
 .model to_logic adc_bridge(in_low={threshold} in_high={threshold} rise_delay=1p fall_delay=1p)
 Asearch [ dci6 dci5 dci4 dci3 dci2 dci1 dci0 dmanual dcmp dstart drst dclk ]
-+ [ ddone den_l daz_l dhalf_l dc6 dc5 dc4 dc3 dc2 dc1 dc0 ] search
++ [ dsample_l ddone den_l daz_l dhalf_l dc6 dc5 dc4 dc3 dc2 dc1 dc0 ] search
 .model search d_cosim simulation="ivlng" sim_args=["search.vvp"] delay=10p
 * The logic's edges take 0.2 ns, like the clock's. With 50 ps edges the step failed at tt as done,
 * en and half switched together.
-Abridge_out [ ddone den_l daz_l dhalf_l dc6 dc5 dc4 dc3 dc2 dc1 dc0 ]
-+ [ done den daz dhalf d6 d5 d4 d3 d2 d1 d0 ] to_pins
+Abridge_out [ dsample_l ddone den_l daz_l dhalf_l dc6 dc5 dc4 dc3 dc2 dc1 dc0 ]
++ [ dsample done den daz dhalf d6 d5 d4 d3 d2 d1 d0 ] to_pins
 .model to_pins dac_bridge(out_low=0 out_high={vdd_value} out_undef={threshold} t_rise=0.2n t_fall=0.2n)
 
 .control
@@ -78,6 +78,9 @@ AC = """\
 .include {root}/benches/code_pins.inc
 
 Vs sp sn dc 0 ac 1
+
+* The operating point starts from gmin stepping, as in the .ac search.
+.options noopiter
 
 .control
 set num_threads=1

@@ -40,6 +40,9 @@ DECK = """\
 
 Vs sp sn dc 0 ac 0
 
+* Newton from the initial guess failed on the offset servo's loop at tt, gmin stepping does not.
+.options noopiter
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -1,5 +1,5 @@
 * caunif: image-reject filter, top level
-.subckt caunif vdd vss inp inn outp outn clk cmp d0 d1 d2 d3 d4 d5 d6 dhalf daz den
+.subckt caunif vdd vss inp inn outp outn clk cmp d0 d1 d2 d3 d4 d5 d6 dhalf daz den dsample
 
 * code and control from the search logic, through kit buffers
 XU0 b0 d0 vdd vss sg13g2_buf_1
@@ -12,6 +12,7 @@ XU6 b6 d6 vdd vss sg13g2_buf_1
 XU7 half dhalf vdd vss sg13g2_buf_1
 XU8 az daz vdd vss sg13g2_buf_1
 XU9 en den vdd vss sg13g2_buf_1
+XU10 sample dsample vdd vss sg13g2_buf_1
 
 * bias and trim
 XBIAS vdd vss iref ib1 ib2 ib3 ib4 ib5 ib6 bias
@@ -21,7 +22,7 @@ XDAC vdd vss b0 b1 b2 b3 b4 b5 b6 half iref itail1 itail2 ineg1 ineg2 iin dac
 XIN vdd vss inp inn xp xn iin ib3 en gm_input
 XGYR vdd vss xp xn tp tn itail1 itail2 ineg1 ineg2 ib1 ib2 gyrator
 XBUF vdd vss xp xn outp outn ib4 buffer
-XCMP vdd vss outp outn clk az en ib5 cmp comparator
+XCMP vdd vss outp outn clk az en ib5 cmp sample comparator
 
 * spare bias output, parked in a diode
 XMS ib6 ib6 vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=2.6u ps=2.6u ; sinks the bias block's spare output

@@ -1,5 +1,5 @@
 * Auto-zeroed comparator for the notch search
-.subckt comparator vdd vss inp inn clk az en ibias cmp
+.subckt comparator vdd vss inp inn clk az en ibias cmp sample
 
 * bias
 XMB0 ibias nbias vss vss sg13_lv_nmos w=4u l=4u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u $ 5 uA diode, long L keeps it out of weak inversion
@@ -113,7 +113,12 @@ CW23 mp vss 3f $ wire
 CW24 mn vss 3f $ wire
 
 * StrongARM latch, evaluates while lclk_b is low
-XLT ltail lclk_b vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ weak tail keeps the pair near threshold
+* The tail sets how long the pair integrates after the edge, and so when the latch samples. The
+* 0.5u/1u tail before sampled 1.5 to 2.6 ns late over the corners, 20 to 34 degrees at 36 MHz.
+* This one takes 1.0 ns at tt and 1.25 ns at ss_1p08V_m20C. Tails of 2u and 4u at 0.13u sampled
+* within 0.75 ns, but left about 1 mV of offset at the inputs, and the 4u tail stopped the
+* operating point at ss_1p08V_m20C.
+XLT ltail lclk_b vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ integration of about 1 ns
 XLIA xp mp ltail vdd sg13_lv_pmos w=12u l=1u ng=4 ad=2.04p as=3.06p pd=13.4u ps=20u $ 12 um2, the main offset term, and its gate load sets the third stage's pole
 XLIB xn mn ltail vdd sg13_lv_pmos w=12u l=1u ng=4 ad=2.04p as=3.06p pd=13.4u ps=20u $ 12 um2, the main offset term, and its gate load sets the third stage's pole
 XLPA outp outn xp vdd sg13_lv_pmos w=8u l=0.6u ng=2 ad=1.36p as=2.72p pd=9.36u ps=18.7u $ 4.8 um2 for offset
@@ -154,15 +159,24 @@ CW15 cmp vss 5f $ wire
 XEA en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
 XEB en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum
 
-* latch clock, gated by en
+* clock, gated by en, for the storage switches
 XKA clk_b clk kn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ NAND with en
 XKB kn en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ NAND with en
 XKC clk_b clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ NAND with en
 XKD clk_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ NAND with en
 XKE k1 clk_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
 XKF k1 clk_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum
-XKK lclk_b k1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ drives tail and resets
-XKL lclk_b k1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ drives tail and resets
+* The latch fires only while sample is high, over the deciding cycle of each trial.
+XLKA lk_b clk lka vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ NAND3 of clk, en and sample
+XLKB lka en lkb vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ NAND3 of clk, en and sample
+XLKC lkb sample vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ NAND3 of clk, en and sample
+XLKD lk_b clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ NAND3 of clk, en and sample
+XLKE lk_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ NAND3 of clk, en and sample
+XLKF lk_b sample vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ NAND3 of clk, en and sample
+XLKG lk1 lk_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
+XLKH lk1 lk_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum
+XKK lclk_b lk1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ drives tail and resets
+XKL lclk_b lk1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ drives tail and resets
 CW16 lclk_b vss 3f $ wire
 
 * storage switch drive, on during auto-zero while clk is low

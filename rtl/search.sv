@@ -1,9 +1,10 @@
 // We trim the gyrator gm by searching for the DAC code at which the pilot phase detector flips from
-// lead to lag. After start we step down from code 127, eight codes at a time, until the first lead,
-// bisect the bracket around it, then walk one code at a time to repair a decision spoiled by
-// ringing, and hold the result with done and half asserted until reset. Manual mode parks the
-// search and copies code_in to the DAC, so a search runs again once manual is released while start
-// is high.
+// lead to lag. After start and one settling trial we step down from code 127, eight codes at a
+// time, until the first lead, bisect the bracket around it, then walk one code at a time to repair
+// a decision spoiled by ringing, and hold the result with done and half asserted until reset.
+// sample is high over the last cycle of each trial, so the comparator's latch fires only on the
+// deciding edge. Manual mode parks the search and copies code_in to the DAC, so a search runs again
+// once manual is released while start is high.
 module search #(
     parameter int COARSE_STEP = 8,
     parameter int WAIT_CYCLES = 32,
@@ -19,11 +20,12 @@ module search #(
     output logic [6:0] code,
     output logic       half,
     output logic       az,
+    output logic       sample,
     output logic       en,
     output logic       done
 );
 
-  typedef enum logic [2:0] {IDLE, COARSE, BISECT, FIRST, UP, DOWN, FINISHED} state_t;
+  typedef enum logic [2:0] {IDLE, SETTLE, COARSE, BISECT, FIRST, UP, DOWN, FINISHED} state_t;
 
   state_t state;
   logic [$clog2(WAIT_CYCLES)-1:0] timer;
@@ -77,7 +79,7 @@ module search #(
       finished <= 1'b0;
     end else if (state == IDLE) begin
       if (start) begin
-        state <= COARSE;
+        state <= SETTLE;
         code <= 7'd127;
         timer <= '0;
         en <= 1'b1;
@@ -91,6 +93,12 @@ module search #(
         steps <= '0;
 
         case (state)
+          // The first trial only lets the filter settle from the jump to code 127 and the switch
+          // to search mode, which ring through the whole trial at ss_1p08V_85C, so its decision
+          // is dropped.
+          SETTLE:
+            state <= COARSE;
+
           // Coarse steps from the top
           // A lag at code 0 or a lead at 127 leaves no bracket to bisect, so we walk from there,
           // and the walk retests 127 itself as there is no code above it.
@@ -146,6 +154,15 @@ module search #(
           end
         endcase
       end
+    end
+  end
+
+  // Latch strobe over the deciding cycle
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      sample <= 1'b0;
+    end else begin
+      sample <= !manual && state != IDLE && state != FINISHED && timer + 1 == WAIT_CYCLES - 1;
     end
   end
 

@@ -2,7 +2,7 @@
 // Flat-port wrapper of the search logic for co-simulation in ngspice
 module search_cosim (
     input  logic [11:0] inputs,
-    output logic [10:0] outputs
+    output logic [11:0] outputs
 );
 
   search dut (
@@ -16,7 +16,8 @@ module search_cosim (
       .half(outputs[7]),
       .az(outputs[8]),
       .en(outputs[9]),
-      .done(outputs[10])
+      .done(outputs[10]),
+      .sample(outputs[11])
   );
 
 endmodule

@@ -22,7 +22,7 @@ module search_sweep #(
   logic start = 0;
   logic cmp = 0;
   logic [6:0] code;
-  logic half, az, en, done;
+  logic half, az, sample, en, done;
 
   int target;
   int flip = -1;
@@ -34,7 +34,7 @@ module search_sweep #(
 
   search #(.COARSE_STEP(COARSE_STEP)) dut (
       .clk, .rst_n, .start, .cmp, .manual(1'b0), .code_in(7'd0),
-      .code, .half, .az, .en, .done
+      .code, .half, .az, .sample, .en, .done
   );
 
   always #5 clk = ~clk;
@@ -49,9 +49,11 @@ module search_sweep #(
   // We drive random cmp on all other rising edges to prove that only the decision counts.
   always @(posedge clk) begin
     if (en !== 1) begin
+      if (sample === 1) fail("sample high while disabled");
       edges = 0;
     end else begin
       if (az !== (edges < AZ_CYCLES)) fail($sformatf("az wrong at edge %0d", edges));
+      if (sample !== (edges == WAIT_CYCLES - 1)) fail($sformatf("sample wrong at edge %0d", edges));
       if (edges == 0) trial_code = code;
       if (code !== 7'(trial_code)) fail("code moved within a trial");
       edges++;
@@ -130,7 +132,7 @@ module search_tb;
   logic manual = 0;
   logic [6:0] code_in = 0;
   logic [6:0] code;
-  logic half, az, en, done;
+  logic half, az, sample, en, done;
 
   int failures = 0;
   int seed = 1;
@@ -142,14 +144,14 @@ module search_tb;
   search_sweep #(.COARSE_STEP(16)) sweep_16 (failures_16, decisions_16, walk_16, finished_16);
   search_sweep #(.COARSE_STEP(8)) sweep_8 (failures_8, decisions_8, walk_8, finished_8);
 
-  search dut (.clk, .rst_n, .start, .cmp, .manual, .code_in, .code, .half, .az, .en, .done);
+  search dut (.clk, .rst_n, .start, .cmp, .manual, .code_in, .code, .half, .az, .sample, .en, .done);
 
   always #5 clk = ~clk;
 
   task automatic check(input bit good, input string what);
     if (!good) begin
       failures++;
-      $display("miss: reset %s (code=%b half=%b az=%b en=%b done=%b)", what, code, half, az, en, done);
+      $display("miss: reset %s (code=%b half=%b az=%b sample=%b en=%b done=%b)", what, code, half, az, sample, en, done);
     end
   endtask
 
@@ -162,7 +164,7 @@ module search_tb;
 
   // No unknown output on any clock edge once watching
   // Icarus mishandles $isunknown on a concatenation, so we check a named vector.
-  wire [10:0] outputs = {done, en, az, half, code};
+  wire [11:0] outputs = {sample, done, en, az, half, code};
   always @(clk) if (watching) check(!$isunknown(outputs), "unknown output");
 
   initial begin
@@ -175,7 +177,7 @@ module search_tb;
       @(posedge clk);
       scramble();
       @(negedge clk);
-      #1 check(code === 7'd64 && {half, az, en, done} === 4'b0, "value under reset");
+      #1 check(code === 7'd64 && {half, az, sample, en, done} === 5'b0, "value under reset");
     end
 
     // Whole search with random comparator
@@ -187,7 +189,7 @@ module search_tb;
       cmp = $random(seed);
       if (done) break;
     end
-    check(done === 1 && half === 1 && en === 0 && az === 0, "search did not finish");
+    check(done === 1 && half === 1 && en === 0 && az === 0 && sample === 0, "search did not finish");
     repeat (100) @(posedge clk);
     check(done === 1, "result not held");
 
@@ -197,7 +199,7 @@ module search_tb;
       @(posedge clk);
       code_in = $random(seed);
       @(negedge clk);
-      #1 check(code === code_in && {half, az, en, done} === 4'b0, "manual code");
+      #1 check(code === code_in && {half, az, sample, en, done} === 5'b0, "manual code");
     end
 
     // Reset in the middle of a search
@@ -205,7 +207,7 @@ module search_tb;
     repeat (200) @(posedge clk);
     check(en === 1, "search did not restart after manual");
     #2 rst_n = 0;
-    #1 check(code === 7'd64 && {half, az, en, done} === 4'b0, "asynchronous reset");
+    #1 check(code === 7'd64 && {half, az, sample, en, done} === 5'b0, "asynchronous reset");
     watching = 0;
 
     wait (finished_16 && finished_8);

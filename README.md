@@ -59,7 +59,7 @@ For `q` and `im3` the times run from the deck's command file to its log, before 
 
 Each gyrator cell is a cascoded NMOS pair in strong inversion (72u/0.75u, gm/Id near 10 at typical) whose cubic term is cancelled by a small cross-coupled auxiliary pair in weak inversion (derivative superposition). The auxiliary tail is shaped so that its current stays nearly constant with temperature, which holds the null from -20 to 85 C, and the cell's own IM3 at 27 mV per tone is -74.5, -73.1 and -72.5 dBc at -20, 27 and 85 C (`cell_im3`, tt). A defined loss, a small copy of the cell's own pair fed from the DAC in the tails' ratio, and a cross-coupled negative-conductance pair on another DAC output set the loaded Q. The delay of the pair and its cascodes is cancelled by a lead from each input into the opposite cascode source, made of a MIM in series with an NMOS gate, so that most of the lead follows the transistors rather than the MIM corner. PMOS loads are split into a fixed part and a trim part driven by a mirror-loaded CMFB amplifier.
 
-The DAC is one current-steering core in sixteen segments of eight codes, typed out by circuits/dac.py. The LSB of each segment grows with the current, so the cell's gm moves by a nearly constant step of 0.41 to 0.55% per code, and the cells stay on once the code has passed their segment. One core is mirrored to both tails, both negative-conductance pairs and gm_input, and all of it hangs off a constant-gm reference on rppd. While the comparator is enabled, gm_input runs at a quarter of its current so the 200 mVpp pilot does not compress the gyrator cells, and a servo of about 5 kHz holds the DC offset across node X. The comparator has an rppd and MIM lead network, a three-stage auto-zeroed preamplifier with output offset storage after the first and third stages, and a StrongARM latch.
+The DAC is one current-steering core in sixteen segments of eight codes, typed out by circuits/dac.py. The LSB of each segment grows with the current, so the cell's gm moves by a nearly constant step of 0.41 to 0.55% per code. Each segment has a line node that joins the core once the code reaches the segment, and each bit cell is steered by its own bit between the line nodes of its segment and the next, so cells stay on the core once the code has passed their segment. One core is mirrored to both tails, both negative-conductance pairs and gm_input, and all of it hangs off a constant-gm reference on rppd. While the comparator is enabled, gm_input runs at a quarter of its current so the 200 mVpp pilot does not compress the gyrator cells, and a servo of about 5 kHz holds the DC offset across node X. The comparator has an rppd and MIM lead network, a three-stage auto-zeroed preamplifier with output offset storage after the first and third stages, and a StrongARM latch that fires only on the deciding edge of each trial, strobed by the logic's `sample` output.
 
 The gyrator core (both cells, the Cg, C1 and C3 unit arrays and their dummy ring) is drawn by layout/gyrator.py, about 0.40 mm2. The benches simulate Magic's extraction of it, in which layout/combine_fingers.py merges identical fingers into one instance with m, and `signoff run signoff/gyrator.toml` checks its DRC, LVS and the resonance of the extracted core alone.
 

@@ -273,6 +273,20 @@ With the third-cut cell, the segmented DAC and the extracted core, a signoff run
 
 The divider now stays on while the comparator is off (2.4 uW), so enable does not move vref. `calibration` at ss_1p08V_m20C now gives code 108 against 107 from the .ac search, a notch error of +0.13% and 36.4 dB (`signoff sim signoff/caunif.toml calibration --corner ss_1p08V_m20C` on the extracted core, 2026-12-24).
 
+## Latch sampled up to 2.6 ns after the edge
+
+With vref mended, `calibration` at tt still ended two codes above the .ac search (65 against 63, +0.70%). A fixed-code transient at tt in search mode put the gyrator node X within 2.5 degrees of the .ac phase at codes 63 to 65, so the difference lay in the comparator. A bench of our own drove the comparator alone with a 2 mV sine at 36.1 MHz, so that its phase slid past the clock edge, and compared each decision with the sign of the latch input at a range of delays after the edge. The decisions followed the input 2.0 ns after the edge at tt, 2.6 ns at ss_1p08V_m20C and 1.5 ns at ff_1p32V_m20C. The weak 0.5u/1u tail lets the PMOS pair integrate for that long, and at 36 MHz this is 20 to 34 degrees of lag that neither the `comparator_path` bench nor the .ac search sees.
+
+A 2u/0.13u or 4u/0.13u tail samples within 0.75 ns, but the offset at the inputs rose to -0.97 and +0.51 mV in the first two mismatch samples at tt (against -0.15 and -0.02 mV), because the short integration no longer divides the cross-coupled pairs' offset, and the 4u tail stopped the operating point at ss_1p08V_m20C. A 1u/0.5u tail samples 1.0 ns after the edge at tt and 1.25 ns at ss_1p08V_m20C, with -0.14 and -0.24 mV in the same two samples, and is the one used. The remaining 13 to 16 degrees of lag is not taken up by the lead network yet.
+
+## Latch fired on every cycle
+
+A profile of a 1 us calibration transient at tt took 78 s with the comparator clocked and 39 s with its clock held low. The latch regenerated on every rising edge, although only the 32nd decision of a trial is read, and each regeneration forces short time steps. Each firing also kicked the third stage's storage nodes. The search logic now has an output `sample`, high over the last cycle of each trial, and the latch clock is the NAND of clk, en and sample, so the latch fires once a trial. Benches without the logic hold `sample` low through a 100 ohm driver, and `comparator_offset` raises it for the 32nd cycle. The first two mismatch samples of `comparator_offset` at tt then gave +0.17 and -0.07 mV, and the comparator draws 77 uA while enabled instead of 90 uA (`signoff sim signoff/caunif.toml comparator_offset --corner tt --samples 2`, 2026-12-24).
+
+## First trial spoiled by the start of the search
+
+At ss_1p08V_85C the search ended at code 126 or 127 where the .ac search gives 124. The first trial starts with the code's jump from 64 to 127, gm_input's switch to a quarter of its current and the comparator's enable, all at once, and a transient of the search at ss_1p08V_85C showed node X ringing through that whole trial (39.7 mV at the 12th edge, 2.0 mV at the 28th and 6.2 mV at the 32nd). With the loaded Q of 25 there, the pole's ring decays with about 0.2 us, so 32 cycles leave it as large as the pilot's response near the notch, and the first decision at 127 came out as a lead. The logic now spends one trial at code 127 before the coarse steps start and drops its decision. The search takes one trial longer (23 decisions at most).
+
 ## CI twice over its CPU budget
 
 `.ci/run` on a fresh clone on 2026-12-24 took 51 minutes of wall time and 398 CPU-minutes, against 206 for the run before the segmented DAC and the third-cut cell went in. Calibration took about 17 CPU-minutes a run against 7 at tt before, im3 56 minutes for five corners, startup about 10 a corner and compression about 9. The likely cause, not yet measured bench by bench, is the segmented DAC. It carries its decoder, its segment selects and a steering pair for every cell group, so every transient steps several hundred more devices, and `gm_codes` showed each operating point taking about 700 gmin steps on about 760 transistor models. This is not fixed yet. The DAC's digital part could be made smaller (one decoder for the segments instead of gates per cell group) before any bench is cut, and the calibration's own .ac search and held-code sweep could share one operating point.
