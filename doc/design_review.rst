@@ -184,15 +184,18 @@ keep the numbers of that review.
        over corners because its lead falls as R C rises while the poles' lag grows.
      - high
      - The lead comes from left-half-plane zeros of rppd and MIM, behind a DC block near
-       3 MHz.
-     - ``comparator_path`` (the project's own bench, at every corner); ``notch`` and
-       ``notch_mismatch``
+       3 MHz. The latch itself samples about 1 ns after the clock edge (13 to 16 degrees), which
+       ``comparator_path`` does not see, and the lead does not take it up yet.
+     - ``comparator_path`` (the project's own bench, at every corner); ``calibration``, whose
+       code is printed beside the .ac search's at every corner; ``notch`` and ``notch_mismatch``
    * - 14
      - The comparator's residual offset in the quarter-current mode was worth 0.12 to 0.18 % of
        notch alone, and the pilot's compression had no line in the notch budget.
      - high
-     - The offset storage covers the latch, and the residual must stay under 0.12 mV. The
-       compression must move the notch by under 0.1 %.
+     - The residual must stay under 0.12 mV, and the compression must move the notch by under
+       0.1 %. A third preamplifier stage with its own output storage divides the latch offset by
+       the gain of all three stages, but the storage does not cover the latch itself, and the
+       residual is still above 0.12 mV (signoff/pending).
      - ``comparator_offset`` with mismatch samples at typical and the slow corners;
        ``compression`` (the project's own bench, a transient at the trimmed code against .ac)
    * - 15
