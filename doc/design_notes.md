@@ -287,6 +287,10 @@ A profile of a 1 us calibration transient at tt took 78 s with the comparator cl
 
 At ss_1p08V_85C the search ended at code 126 or 127 where the .ac search gives 124. The first trial starts with the code's jump from 64 to 127, gm_input's switch to a quarter of its current and the comparator's enable, all at once, and a transient of the search at ss_1p08V_85C showed node X ringing through that whole trial (39.7 mV at the 12th edge, 2.0 mV at the 28th and 6.2 mV at the 32nd). With the loaded Q of 25 there, the pole's ring decays with about 0.2 us, so 32 cycles leave it as large as the pilot's response near the notch, and the first decision at 127 came out as a lead. The logic now spends one trial at code 127 before the coarse steps start and drops its decision. The search takes one trial longer (23 decisions at most).
 
+## Lock point under the gain minimum
+
+With the latch strobed, `calibration` gives the same code as the .ac search at tt, ss_1p08V_m20C and both ff corners, and the notch lands at -0.37 to -0.23% at the five corners. Over the mismatch samples at tt the codes again equal the .ac search's, but the notch errors are -0.54, -0.37, -0.15 and -0.62% in the first four, so `notch_mismatch` misses. The search is exact, and the spread comes from where the comparator path's phase crosses zero. On average the lock sits about 0.4% under the gain minimum, which at Q = 44 is about 20 degrees too much lead. The 13 degree target of the lead network was set with the second-cut cell and without the latch's sampling delay, and it has not been set again for the third-cut cell (`signoff sim signoff/caunif.toml calibration --corner tt --samples 5`, 2026-12-24).
+
 ## CI twice over its CPU budget
 
 `.ci/run` on a fresh clone on 2026-12-24 took 51 minutes of wall time and 398 CPU-minutes, against 206 for the run before the segmented DAC and the third-cut cell went in. Calibration took about 17 CPU-minutes a run against 7 at tt before, im3 56 minutes for five corners, startup about 10 a corner and compression about 9. The likely cause, not yet measured bench by bench, is the segmented DAC. It carries its decoder, its segment selects and a steering pair for every cell group, so every transient steps several hundred more devices, and `gm_codes` showed each operating point taking about 700 gmin steps on about 760 transistor models. This is not fixed yet. The DAC's digital part could be made smaller (one decoder for the segments instead of gates per cell group) before any bench is cut, and the calibration's own .ac search and held-code sweep could share one operating point.
