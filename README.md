@@ -12,48 +12,48 @@ Caunif is a self-calibrating image-reject filter for the 40 MHz first IF of a du
 
 ## Results
 
-The extracted column comes from `signoff run signoff/caunif.toml` inside `.ci/run` on a fresh clone on 2026-12-24: the gyrator is the project's extraction of the drawn core (Magic's, with identical fingers combined), and the other blocks are their schematics. signoff's values.csv labels these runs "schematic" because the other blocks are not drawn. The schematic column comes from `signoff sim signoff/caunif.toml BENCH --corner tt --schematic` runs of the same day, whose core carries none of the drawn wiring (doc/design_notes.md, "Wiring of the drawn core three times the estimate"), so it trims to lower codes. "Worst" is the worst of the five corners on the extracted core. Open rows stand on signoff/pending with their reason, and the run ends in `SIGNOFF OPEN` at best; only `SIGNOFF PASS` is signed off.
+The extracted column comes from `signoff run signoff/caunif.toml` inside `.ci/run` on a fresh clone on 2026-12-24: the gyrator is the project's extraction of the drawn core (Magic's, with identical fingers combined), and the other blocks are their schematics. signoff's values.csv labels these runs "schematic" because the other blocks are not drawn. The schematic column comes from earlier `signoff sim signoff/caunif.toml BENCH --corner tt --schematic` runs of the same day, before the leaner DAC and the strobed latch, whose core carries none of the drawn wiring (doc/design_notes.md, "Wiring of the drawn core three times the estimate"), so it trims to lower codes. "Worst" is the worst of the five corners on the extracted core. Open rows stand on signoff/pending with their reason, and the run ends in `SIGNOFF OPEN`; only `SIGNOFF PASS` is signed off.
 
 | Row | Limit | Typical, extracted | Typical, schematic | Worst corner, extracted | Bench | State |
 |---|---|---|---|---|---|---|
-| function_tt | >= 30 dB | 34.9 dB (code 65) | | | calibration | met |
-| function | >= 30 dB | 34.9 dB | | 2.9 dB at ss_1p08V_m20C | calibration | open |
+| function_tt | >= 30 dB | 35.7 dB (code 63) | | | calibration | met |
+| function | >= 30 dB | 35.7 dB | | 27.6 dB at ss_1p08V_85C | calibration | open |
 | image_rejection | >= 30 dB | 35.7 dB (code 63) | 35.0 dB (code 35) | 26.3 dB at ss_1p08V_85C | ac | open |
-| notch | +-0.5% | +0.70% | | -6.35% at ss_1p08V_m20C | calibration | open |
+| notch | +-0.5% | -0.34% | | -0.37% at ss_1p08V_m20C | calibration | met |
 | gain | 5 to 15 dB | 5.9 dB | 4.3 dB | 1.6 dB at ss_1p08V_85C | ac | open |
-| noise | <= 90 nV/rtHz | 83.3 | | 95.9 at ff_1p32V_85C | noise | open |
-| im3 | <= -40 dBc | -38.3 dBc | | -17.6 dBc at ff_1p32V_m20C | im3 | open |
+| noise | <= 90 nV/rtHz | 83.3 | | 95.8 at ff_1p32V_85C | noise | open |
+| im3 | <= -40 dBc | -38.3 dBc | | -18.0 dBc at ff_1p32V_m20C | im3 | open |
 | power | <= 3.6 mW (tt) | 3.33 mW | 3.24 mW | | power | met |
 | q_range | 35 to 70 | 37.4 to 48.3 | 40.6 to 43.7 | 23.9 at ss_1p08V_85C, 81.7 at ff_1p32V_m20C | q | open |
-| stability | >= 45 deg | | | 68.5 deg at ss_1p08V_m20C | stability | met |
-| startup | <= 5 us | 0.47 and 1.22 us | | 1.66 us at ss_1p08V_m20C | startup | met |
-| image_rejection_mismatch | >= 30 dB, 10 samples | 34.2 to 36.5 dB | | | ac | met |
-| notch_mismatch | +-0.5%, 5 samples | -0.26% to +0.49% | | | calibration | met |
+| stability | >= 45 deg | 69.9 deg | | 68.5 deg at ss_1p08V_m20C | stability | met |
+| startup | <= 5 us | 0.48 and 1.21 us | | 1.66 us at ss_1p08V_m20C | startup | met |
+| image_rejection_mismatch | >= 30 dB, 10 samples | 33.4 to 36.7 dB | | | ac | met |
+| notch_mismatch | +-0.5%, 5 samples | -0.62% to -0.04% | | | calibration | open |
 | logic_bench | 0 failures | 0 | | | logic | met |
 | ir_yield, model_agreement | | not built | | | model | open |
 | logic_setup, logic_hold, logic_route | | not built | | | flow | open |
 | ir_stretch (stretch) | >= 40 dB | 35.7 dB | | | ac | unmet |
-| im3_stretch (stretch) | <= -46 dBc | -38.3 dBc | | -17.6 dBc at ff_1p32V_m20C | im3 | unmet |
+| im3_stretch (stretch) | <= -46 dBc | -38.3 dBc | | -18.0 dBc at ff_1p32V_m20C | im3 | unmet |
 
-Rows of the project's own, from the same run: `gm_step` 0.543% at ss_1p08V_m20C (at most 0.55%, met), `code_margin` 12 to 124 (8 to 119, open), `x_offset` -7.7 to +4.0 mV at tt and -6.5 to +4.5 mV at ss_1p08V_m20C (met), `comparator_path_phase` 10.5 to 15.4 degrees (met), `comparator_offset` up to 0.85 mV (0.12 mV, open), `cell_ring_margin` 12.9 dB at worst (met) and `pilot_compression` -0.01 to +0.10% (met). The extracted core's Q at the trimmed code at tt is 42.9 (code 64) against 42.7 on the schematic (code 35), from `q` runs of the same day.
+At every corner the calibration now ends on the same code as the benches' .ac search, except at ss_1p08V_85C (126 against 124), where the DAC's top codes cannot bring the notch quite onto the pilot and Q is 24 to 30. Rows of the project's own, from the same run: `gm_step` 0.543% at ss_1p08V_m20C (at most 0.55%, met), `code_margin` 12 to 124 (8 to 119, open), `x_offset` -6.5 to +4.6 mV at tt and -3.1 to +3.6 mV at ss_1p08V_m20C (met), `comparator_path_phase` 10.5 to 15.4 degrees (met), `comparator_offset` -0.12 to +0.20 mV (0.12 mV, open), `cell_ring_margin` 12.9 dB at worst (met) and `pilot_compression` -0.01 to +0.10% (met). The extracted core's Q at the trimmed code at tt is 42.9 (code 64) against 42.7 on the schematic (code 35), from `q` runs before the leaner DAC.
 
 CPU minutes of that run, from each run folder's first and last file times (8 cores, each ngspice run on one thread):
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| calibration | 10 | 167 |
-| im3 | 5 | 56 |
-| startup | 5 | 52 |
-| q | 5 | 30 |
-| compression | 3 | 27 |
-| comparator_offset | 15 | 26 |
-| ac | 20 | 19 |
-| gm_codes | 2 | 10 |
+| calibration | 10 | 128 |
+| q | 5 | 33 |
+| startup | 5 | 32 |
+| comparator_offset | 15 | 31 |
+| compression | 3 | 29 |
+| im3 | 5 | 18 |
+| ac | 20 | 18 |
+| gm_codes | 2 | 11 |
 | stability | 5 | 6 |
 | noise | 5 | 4 |
 | power | 1 | 1 |
 
-For `q` and `im3` the times run from the deck's command file to its log, before their post scripts. The whole run took 51 minutes of wall time and 398 CPU-minutes, twice CI's budget of 200. A second `.ci/run` on a fresh clone the same day took 66 minutes and 453 CPU-minutes, and its calibrations at both ff corners did not finish within 30 minutes, so function and notch had no figure there. Both are on signoff/pending.
+For `q` and `im3` the times run from the deck's command file to its log, before their post scripts. The whole `.ci/run` took 41 minutes of wall time and 309 CPU-minutes of user time, against CI's budget of 30 minutes and 200 CPU-minutes (the first run that day took 51 minutes and 398 CPU-minutes). The miss is on signoff/pending.
 
 ## Design summary
 

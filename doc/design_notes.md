@@ -295,6 +295,8 @@ With the latch strobed, `calibration` gives the same code as the .ac search at t
 
 `.ci/run` on a fresh clone on 2026-12-24 took 51 minutes of wall time and 398 CPU-minutes, against 206 for the run before the segmented DAC and the third-cut cell went in. Calibration took about 17 CPU-minutes a run against 7 at tt before, im3 56 minutes for five corners, startup about 10 a corner and compression about 9. The likely cause, not yet measured bench by bench, is the segmented DAC. It carries its decoder, its segment selects and a steering pair for every cell group, so every transient steps several hundred more devices, and `gm_codes` showed each operating point taking about 700 gmin steps on about 760 transistor models. This is not fixed yet. The DAC's digital part could be made smaller (one decoder for the segments instead of gates per cell group) before any bench is cut, and the calibration's own .ac search and held-code sweep could share one operating point.
 
+After the leaner DAC, the strobed latch and 0.4 ns steps in `im3`, `.ci/run` on a fresh clone took 41 minutes of wall time and 309 CPU-minutes. Calibration still takes 128 CPU-minutes for its ten runs, because the searches at the ff corners, whose codes lie near 12, run for about 20 us of pilot at about 15 CPU-minutes each. CI is still over its budget.
+
 ## DAC switches dominated every whole-filter run
 
 The sixteen-segment DAC had a one-hot select for every pair of segments and a steering subcircuit of four to six switches for every cell group, 682 MOS devices once expanded, where the rest of the filter has about 400. A 1 us calibration transient at tt spent 73 s in analysis, and 28 s with ideal sources in place of the DAC. We now steer through line nodes. Each segment k from 1 to 15 has a node m<k>, which a switch pair ties to the core node g while the thermometer line of segment k is high and to vdd otherwise (m<0> is g itself). A bit cell of segment k goes to m<k> while its bit is high and to m<k+1> while it is low, so it needs one switch pair on its own bit. In segment m every cell below m is on through one of the two nodes, the bits of segment m follow the code, and the step cell of segment k sits on m<k> with no switch of its own. When the code enters segment k, the bits of segment k-1 move from m<k-1> to m<k>, both already on the core, so only the step cell is added. Each half-LSB cell is steered by `half` to a node h<m>, which goes to vdd from segment 2m+2 upward and to m<2m> below it (the last cell goes to m<14> directly).
