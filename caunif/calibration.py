@@ -2,8 +2,11 @@
 
 A transient of the transistor netlist runs with the logic co-simulated in Icarus until `done`
 rises; the code found is then held and an .ac run of the same netlist gives the notch and the
-image rejection.
+image rejection. With --start-us the transient starts from a dead chip instead of its operating
+point: the supply ramps from zero in 0.1 us, and rst_n and start are released that many
+microseconds after the ramp.
 """
+import argparse
 import os
 import subprocess
 import sys
@@ -17,6 +20,10 @@ ROOT = spice.ROOT
 PILOT_HZ = 36e6
 PERIOD = 1 / PILOT_HZ
 STOP_US = 24
+RAMP_US = 0.1
+# held-code sweeps: points, start and stop
+SPAN = (1601, 30e6, 46e6)
+WIDE_SPAN = (1401, 10e6, 80e6)
 CODE_BITS = ["d0", "d1", "d2", "d3", "d4", "d5", "d6"]
 
 TRANSIENT = """\
@@ -27,18 +34,18 @@ TRANSIENT = """\
 * Looser tolerances and 0.5 ns steps cut the CPU time by a third, and the code found is checked
 * against the .ac search in every run.
 .options klu reltol=3e-3 vntol=3u abstol=1e-11
+{supply}
 
 * 200 mVpp pilot from the 100 ohm source
-Vpilotp sp 0 sin(0 0.05 {pilot} 0 0 0)
-Vpilotn sn 0 sin(0 -0.05 {pilot} 0 0 0)
+{pilot_lines}
 
 * clock, rising edge centred on each rising zero crossing of the pilot
 Vclk clkd 0 pulse(0 {{vdd}} {edge} 0.2n 0.2n {high} {period})
 Rclk clkd clk 50
 
 * logic pins
-Vrst rstd 0 pwl(0 0 40n 0 40.2n {{vdd}})
-Vstart startd 0 {{vdd}}
+Vrst rstd 0 pwl(0 0 {release} 0 {release_end} {{vdd}})
+Vstart startd 0 pwl(0 {start_level} {release} {start_level} {release_end} {{vdd}})
 Vlow low 0 0
 
 * search logic; the instance lists each vector from its top bit down
@@ -63,7 +70,7 @@ let last = length(v(done)) - 1
 let finished = v(done)[last] gt {threshold}
 let code = 0
 {code_lines}
-let stop_us = time[last] * 1e6
+let stop_us = (time[last] - {release}) * 1e6
 echo "finished = $&finished"
 echo "code = $&code"
 echo "search_us = $&stop_us"
@@ -87,10 +94,10 @@ set num_threads=1
 alterparam code = {code}
 alterparam half = 1
 reset
-ac lin 1601 30e6 46e6
+ac lin {points} {start} {stop}
 let gain = mag((v(outp)-v(outn))/(v(a1)-v(a2)))
 let share = mag((v(xdut.xin.sp)-v(xdut.xin.sn))/(v(xdut.xp)-v(xdut.xn)))
-wrdata gain.txt gain share
+wrdata {data} gain share
 .endc
 .end
 """
@@ -123,22 +130,46 @@ def build_logic(folder):
     )
 
 
-def transient(folder, vdd, paths):
+def release_lines(start_us):
+    """Supply lines and the release of rst_n and start: 40 ns into a run from the operating
+    point, or start_us after a supply ramp from zero."""
+    if start_us is None:
+        return {
+            "supply": "",
+            "pilot_lines": f"Vpilotp sp 0 sin(0 0.05 {PILOT_HZ} 0 0 0)\nVpilotn sn 0 sin(0 -0.05 {PILOT_HZ} 0 0 0)",
+            "release": "4.000000e-08",
+            "release_end": "4.020000e-08",
+            "start_level": "{vdd}",
+        }
+    release = (RAMP_US + start_us) * 1e-6
+    return {
+        "supply": f"* supply ramp from zero\n.param ramp_start=0 ramp_time={RAMP_US}u",
+        # A source tied to ground holds the far plates of the pins' 10 nF coupling capacitors,
+        # which then charge through the input bias for milliseconds, so it floats here.
+        "pilot_lines": f"Vpilot sp sn sin(0 0.1 {PILOT_HZ} 0 0 0)",
+        "release": f"{release:.6e}",
+        "release_end": f"{release + 0.2e-9:.6e}",
+        "start_level": "0",
+    }
+
+
+def transient(folder, vdd, paths, start_us=None):
+    stop = STOP_US + (0 if start_us is None else RAMP_US + start_us)
     deck = TRANSIENT.format(
         **paths,
-        pilot=PILOT_HZ,
+        **release_lines(start_us),
         edge=f"{PERIOD - 0.1e-9:.6e}",
         high=f"{PERIOD / 2 - 0.2e-9:.6e}",
         period=f"{PERIOD:.6e}",
         threshold=vdd / 2,
         vdd_value=vdd,
-        stop=STOP_US,
+        stop=f"{stop:g}",
         code_lines=code_lines(vdd / 2),
     )
     (folder / "transient.sp").write_text(deck)
     found = spice.figures(spice.run("transient.sp", folder))
     if spice.one(found, "finished") != 1:
-        raise spice.SimulationError(f"done did not rise within {STOP_US} us")
+        raise spice.SimulationError(f"done did not rise within {stop:g} us")
     return int(spice.one(found, "code")), spice.one(found, "search_us")
 
 
@@ -147,23 +178,40 @@ def ac_search(folder, paths):
     return int(spice.one(spice.figures(spice.run("search.sp", folder)), "trim_code"))
 
 
-def held_code_sweep(folder, code, paths):
-    (folder / "ac.sp").write_text(AC.format(**paths, code=code))
-    spice.run("ac.sp", folder)
-    data = np.loadtxt(folder / "gain.txt")
+def held_code_sweep(folder, code, paths, span=SPAN, name="ac"):
+    points, start, stop = span
+    data_file = f"{name}_gain.txt"
+    (folder / f"{name}.sp").write_text(
+        AC.format(**paths, code=code, points=points, start=start, stop=stop, data=data_file)
+    )
+    spice.run(f"{name}.sp", folder)
+    data = np.loadtxt(folder / data_file)
     if data.ndim != 2 or data.shape[1] != 4:
-        raise spice.SimulationError("gain.txt does not hold a sweep of gain and servo share")
+        raise spice.SimulationError(f"{data_file} does not hold a sweep of gain and servo share")
     return data[:, 0], data[:, 1], data[:, 3]
 
 
+def notch_hz(folder, code, paths, freqs, gains):
+    """The notch, looked for again over a wide span when the code puts it outside the pilot's
+    neighbourhood, as after a search spoiled at power-up."""
+    lowest = int(np.argmin(np.abs(gains)))
+    if 0 < lowest < len(gains) - 1:
+        return measure.least_gain_hz(freqs, gains)
+    wide_freqs, wide_gains, _ = held_code_sweep(folder, code, paths, WIDE_SPAN, "ac_wide")
+    return measure.least_gain_hz(wide_freqs, wide_gains)
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--start-us", type=float, help="start from a supply ramp, this long after it")
+    start_us = parser.parse_args().start_us
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     paths = {"header": spice.header(), "root": ROOT}
     build_logic(folder)
-    code, search_us = transient(folder, vdd, paths)
+    code, search_us = transient(folder, vdd, paths, start_us)
     freqs, gains, shares = held_code_sweep(folder, code, paths)
-    notch = measure.least_gain_hz(freqs, gains)
+    notch = notch_hz(folder, code, paths, freqs, gains)
     print(f"code = {code}")
     print(f"ac_search_code = {ac_search(folder, paths)}")
     print(f"search_us = {search_us:.3f}")

@@ -209,3 +209,22 @@ keep the numbers of that review.
 The same review found the servo at X sound on loss, notch and settling, but short of phase margin
 at a 100 kHz corner. Its sensing network now has its corner at 5 kHz, and the ``stability`` bench
 probes its loop at every corner.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - Started 5 us after power-up, the search ends on code 0 at ss_1p08V_m20C, as the DAC's fine
+       reference is still charging.
+     - high
+     - ``start`` comes 20 us after the supply is in range (README).
+     - ``powerup_wait``; ``powerup_5us``, a listed miss

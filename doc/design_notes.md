@@ -325,3 +325,13 @@ The cells, their sizes and the table are those of the old DAC. tests/test_dac_ne
 The old DAC gave 1.5977 and 2.8788 mS at tt, 1.3551 and 2.5494 mS at ss_1p08V_m20C and 1.8446 and 3.3751 mS at ff_1p32V_85C. `ac` at tt trims to code 63 with 35.7 dB of image rejection and 5.9 dB of gain (extracted core), as before. In two runs side by side with the old DAC, the calibration transient above spends 61.0 and 62.4 s in analysis against 73.3 and 74.8 s, and `gm_codes` takes 4.6, 5.4 and 3.3 minutes of one core at tt, ss_1p08V_m20C and ff_1p32V_85C against 6.5, 7.2 and 5.2.
 
 We also tried the DAC without the cascodes of the switched cells, so that the bit switch or the line switch would hold each cell's drain. `gm_codes` at tt then gave a largest step of 0.611% at code 0, and gm at code 64 rose by 5.8% (2.2633 against 2.1392 mS). The cells' drains then sit at the switch nodes, 0.67 to 0.75 V at tt, while the reference diode XQ that sets their gate has its drain at 0.13 V, so every sixteenth cell carries more than its share against the base and the table moves. Those nodes also follow g, which falls by 50 mV from code 64 to 127. The cascodes stay.
+
+## Search started too soon after power-up
+
+The `calibration` bench releases `rst_n` 40 ns after an operating point, so nothing in CI started the search from a dead chip. A copy of that transient with the supply ramped from zero in 0.1 us, and `rst_n` and `start` released 5 us after the ramp, ended on code 0 at ss_1p08V_m20C with -1.3 dB of image rejection and the notch at 21.2 MHz, where the same search from the operating point ends on code 107. A start after 10 us gave the same code 0, and starts after 15, 20, 25 and 30 us gave code 107, 35.9 dB and -0.37% (`signoff sim signoff/caunif.toml BENCH --corner ss_1p08V_m20C`, 2026-12-25).
+
+The cause is the DAC's fine reference node nq, the gate of XQ and of every switched sixteenth cell, which only the fine reference's half a microamp charges. A copy of the first power-up deck below, with a 20 us wait, that wrote out nq put it at 0.077, 0.153, 0.197 and 0.205 V at 5, 10, 15 and 20 us after the ramp, against 0.206 V at the operating point. Until nq is up, every switched cell of the DAC carries less than its share, so the early trials see a gyrator far below its final gm, which the phase detector reads as a lag (finding 1 of the design review). The `startup` bench does not see this, because it judges the bias mirror and the loops' errors, none of which hangs on nq.
+
+The first power-up runs took the calibration deck's pilot as it stands, two sources tied to ground. They ended on code 127 at every wait from 15 to 25 us. A comparison of node voltages 20 us after the ramp against the operating point showed gm_input's inputs near 0 V and node X at 1.05 V. The ground-tied sources hold the far plates of the fixture's 10 nF coupling capacitors, so the pins can only rise as the input bias ladder's 5 uA charges 20 nF, which takes milliseconds. The power-up benches drive the pilot from one floating source, as `ac`, `startup` and `compression` do, and the README gives the wait for such a source and the estimate for a ground-tied one.
+
+We made no circuit change. The README asks for `start` at least 20 us after the supply is in range, and the `powerup_wait` bench shows that wait at every corner (codes 63, 107, 126, 13 and 12, equal to the `calibration` bench's codes from the operating point in the CI run of 2026-12-24). CI repeats it at ss_1p08V_m20C, beside `powerup_5us`, which stays as a listed miss. A faster charge of nq, for example a start-up kick on the fine reference, would shorten the wait but is not built.
