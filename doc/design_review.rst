@@ -228,3 +228,9 @@ Later findings
      - high
      - ``start`` comes 20 us after the supply is in range (README).
      - ``powerup_wait``; ``powerup_5us``, a listed miss
+   * - 17
+     - A code found at one temperature or supply loses the notch once either has moved, and
+       nothing tells the user.
+     - high
+     - The README asks for a new search after such a move. Tracking is not built.
+     - no bench

@@ -38,7 +38,7 @@ The extracted column comes from `signoff run signoff/caunif.toml` inside `.ci/ru
 | ir_stretch (stretch) | >= 40 dB | 35.7 dB | | | ac | unmet |
 | im3_stretch (stretch) | <= -46 dBc | -38.3 dBc | | -18.0 dBc at ff_1p32V_m20C | im3 | unmet |
 
-At every corner the calibration now ends on the same code as the benches' .ac search, except at ss_1p08V_85C (126 against 124), where the DAC's top codes cannot bring the notch quite onto the pilot and Q is 24 to 30. Rows of the project's own, from the same run: `gm_step` 0.543% at ss_1p08V_m20C (at most 0.55%, met), `code_margin` 12 to 124 (8 to 119, open), `x_offset` -6.5 to +4.6 mV at tt and -3.1 to +3.6 mV at ss_1p08V_m20C (met), `comparator_path_phase` 10.5 to 15.4 degrees (met), `comparator_offset` -0.12 to +0.20 mV (0.12 mV, open), `cell_ring_margin` 12.9 dB at worst (met) and `pilot_compression` -0.01 to +0.10% (met). The three power-up rows run at ss_1p08V_m20C alone. Their typical column, and the codes at the other corners in the design summary, come from `signoff sim signoff/caunif.toml powerup_wait --corner CORNER` on 2026-12-25. The extracted core's Q at the trimmed code at tt is 42.9 (code 64) against 42.7 on the schematic (code 35), from `q` runs before the leaner DAC.
+At every corner the calibration now ends on the same code as the benches' .ac search, except at ss_1p08V_85C (126 against 124), where the DAC's top codes cannot bring the notch quite onto the pilot and Q is 24 to 30. Rows of the project's own, from the same run: `gm_step` 0.543% at ss_1p08V_m20C (at most 0.55%, met), `code_margin` 12 to 124 (8 to 119, open), `x_offset` -6.5 to +4.6 mV at tt and -3.1 to +3.6 mV at ss_1p08V_m20C (met), `comparator_path_phase` 10.5 to 15.4 degrees (met), `comparator_offset` -0.12 to +0.20 mV (0.12 mV, open), `cell_ring_margin` 12.9 dB at worst (met) and `pilot_compression` -0.01 to +0.10% (met). Gain and noise also fail at 85 C with typical transistors at both supplies, and image rejection at 1.08 V and 85 C, cases outside the five corners of the limits file. The three power-up rows run at ss_1p08V_m20C alone. Their typical column, and the codes at the other corners in the design summary, come from `signoff sim signoff/caunif.toml powerup_wait --corner CORNER` on 2026-12-25. The extracted core's Q at the trimmed code at tt is 42.9 (code 64) against 42.7 on the schematic (code 35), from `q` runs before the leaner DAC.
 
 CPU minutes of that run, from each run folder's first and last file times (8 cores, each ngspice run on one thread):
 
@@ -64,7 +64,7 @@ Each gyrator cell is a cascoded NMOS pair in strong inversion (72u/0.75u, gm/Id 
 
 The DAC is one current-steering core in sixteen segments of eight codes, typed out by circuits/dac.py. The LSB of each segment grows with the current, so the cell's gm moves by a nearly constant step of 0.41 to 0.55% per code. Each segment has a line node that joins the core once the code reaches the segment, and each bit cell is steered by its own bit between the line nodes of its segment and the next, so cells stay on the core once the code has passed their segment. One core is mirrored to both tails, both negative-conductance pairs and gm_input, and all of it hangs off a constant-gm reference on rppd. While the comparator is enabled, gm_input runs at a quarter of its current so the 200 mVpp pilot does not compress the gyrator cells, and a servo of about 5 kHz holds the DC offset across node X. The comparator has an rppd and MIM lead network, a three-stage auto-zeroed preamplifier with output offset storage after the first and third stages, and a StrongARM latch that fires only on the deciding edge of each trial, strobed by the logic's `sample` output.
 
-The search logic trims the filter once `start` is high and `rst_n` is released. It spends one trial of 32 pilot cycles at code 127, steps down eight codes a trial until the first lead, bisects the bracket, and ends with a one-code walk. It then raises `done` and switches on the half-LSB cell. A search takes 8 to 20 us of pilot at the five corners. The DAC's fine reference node is charged by about half a microamp, so it settles long after the bias and the loops that the startup row covers, and `start` must come at least 20 us after the supply reaches its range. With that wait, a search from a 0.1 us supply ramp ends on the code of a search from the settled operating point at all five corners (63, 107, 126, 13 and 12 at tt, ss_1p08V_m20C, ss_1p08V_85C, ff_1p32V_m20C and ff_1p32V_85C). At ss_1p08V_m20C a start 15 us after the ramp still ends on code 107, but a start after 10 or 5 us ends on code 0 with no notch near 36 MHz.
+The search logic trims the filter once `start` is high and `rst_n` is released. It spends one trial of 32 pilot cycles at code 127, steps down eight codes a trial until the first lead, bisects the bracket, and ends with a one-code walk. It then raises `done` and switches on the half-LSB cell. The code is held until the next reset. It keeps the notch only near the temperature and supply at which the search ran, so the search must be run again whenever either has moved. Tracking is not built. A search takes 8 to 20 us of pilot at the five corners. The DAC's fine reference node is charged by about half a microamp, so it settles long after the bias and the loops that the startup row covers, and `start` must come at least 20 us after the supply reaches its range. With that wait, a search from a 0.1 us supply ramp ends on the code of a search from the settled operating point at all five corners (63, 107, 126, 13 and 12 at tt, ss_1p08V_m20C, ss_1p08V_85C, ff_1p32V_m20C and ff_1p32V_85C). At ss_1p08V_m20C a start 15 us after the ramp still ends on code 107, but a start after 10 or 5 us ends on code 0 with no notch near 36 MHz.
 
 The wait holds for a source whose common mode floats, such as a transformer. A source tied to ground behind coupling capacitors holds their far plates, so both capacitors must charge to the input bias of about 0.6 V through the 20 kOhm bias resistors, from a ladder of 5 uA. We estimate about 2.4 ms for 10 nF per pin, which was not simulated through. With such a source and 10 nF the search at ss_1p08V_m20C still ended on code 127 at waits of 15, 20 and 25 us.
 

@@ -13,4 +13,4 @@ The last figures at the crossings come from `signoff sim crossings/crossings.tom
 | ss_bcs_1p08V_m20C | 44 | not recorded | not recorded |
 | ff_wcs_1p32V_85C | 63 | not recorded | not recorded |
 
-Every code lies within 8 to 119, so the DAC span covers the crossings, and ff_1p08V_85C meets 30 dB with 0.6 dB to spare.
+Every code lay within 8 to 119, so the DAC span covered the crossings on that design. On the final design, gain and noise fail at ff_1p08V_85C.
