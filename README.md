@@ -12,7 +12,7 @@ Caunif is a self-calibrating image-reject filter for the 40 MHz first IF of a du
 
 ## Results
 
-The extracted column comes from `signoff run signoff/caunif.toml` inside `.ci/run` on a fresh clone on 2026-12-24: the gyrator is the project's extraction of the drawn core (Magic's, with identical fingers combined), and the other blocks are their schematics. signoff's values.csv labels these runs "schematic" because the other blocks are not drawn. The schematic column comes from earlier `signoff sim signoff/caunif.toml BENCH --corner tt --schematic` runs of the same day, before the leaner DAC and the strobed latch, whose core carries none of the drawn wiring (doc/design_notes.md, "Wiring of the drawn core three times the estimate"), so it trims to lower codes. "Worst" is the worst of the five corners on the extracted core. Open rows stand on signoff/pending with their reason, and the run ends in `SIGNOFF OPEN`; only `SIGNOFF PASS` is signed off.
+The extracted column comes from `signoff run signoff/caunif.toml` inside `.ci/run` on a fresh clone on 2026-12-24, and again on 2026-12-25 with the power-up rows added, which gave the same figures for every earlier row. The gyrator is the project's extraction of the drawn core (Magic's, with identical fingers combined), and the other blocks are their schematics. signoff's values.csv labels these runs "schematic" because the other blocks are not drawn. The schematic column comes from earlier `signoff sim signoff/caunif.toml BENCH --corner tt --schematic` runs of the same day, before the leaner DAC and the strobed latch, whose core carries none of the drawn wiring (doc/design_notes.md, "Wiring of the drawn core three times the estimate"), so it trims to lower codes. "Worst" is the worst of the five corners on the extracted core. Open rows stand on signoff/pending with their reason, and the run ends in `SIGNOFF OPEN`; only `SIGNOFF PASS` is signed off.
 
 | Row | Limit | Typical, extracted | Typical, schematic | Worst corner, extracted | Bench | State |
 |---|---|---|---|---|---|---|
@@ -40,23 +40,25 @@ The extracted column comes from `signoff run signoff/caunif.toml` inside `.ci/ru
 
 At every corner the calibration now ends on the same code as the benches' .ac search, except at ss_1p08V_85C (126 against 124), where the DAC's top codes cannot bring the notch quite onto the pilot and Q is 24 to 30. Rows of the project's own, from the same run: `gm_step` 0.543% at ss_1p08V_m20C (at most 0.55%, met), `code_margin` 12 to 124 (8 to 119, open), `x_offset` -6.5 to +4.6 mV at tt and -3.1 to +3.6 mV at ss_1p08V_m20C (met), `comparator_path_phase` 10.5 to 15.4 degrees (met), `comparator_offset` -0.12 to +0.20 mV (0.12 mV, open), `cell_ring_margin` 12.9 dB at worst (met) and `pilot_compression` -0.01 to +0.10% (met). Gain and noise also fail at 85 C with typical transistors at both supplies, and image rejection at 1.08 V and 85 C, cases outside the five corners of the limits file. The three power-up rows run at ss_1p08V_m20C alone. Their typical column, and the codes at the other corners in the design summary, come from `signoff sim signoff/caunif.toml powerup_wait --corner CORNER` on 2026-12-25. The extracted core's Q at the trimmed code at tt is 42.9 (code 64) against 42.7 on the schematic (code 35), from `q` runs before the leaner DAC.
 
-CPU minutes of that run, from each run folder's first and last file times (8 cores, each ngspice run on one thread):
+CPU minutes of the run of 2026-12-25, from each run folder's first and last file times (8 cores, each ngspice run on one thread):
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| calibration | 10 | 128 |
-| q | 5 | 33 |
-| startup | 5 | 32 |
-| comparator_offset | 15 | 31 |
-| compression | 3 | 29 |
+| calibration | 10 | 114 |
+| q | 5 | 29 |
+| startup | 5 | 28 |
+| comparator_offset | 15 | 26 |
+| compression | 3 | 23 |
+| powerup_wait | 1 | 20 |
+| powerup_5us | 1 | 18 |
 | im3 | 5 | 18 |
-| ac | 20 | 18 |
-| gm_codes | 2 | 11 |
-| stability | 5 | 6 |
-| noise | 5 | 4 |
+| ac | 20 | 17 |
+| gm_codes | 2 | 9 |
+| stability | 5 | 5 |
+| noise | 5 | 3 |
 | power | 1 | 1 |
 
-For `q` and `im3` the times run from the deck's command file to its log, before their post scripts. The whole `.ci/run` took 41 minutes of wall time and 309 CPU-minutes of user time, against CI's budget of 30 minutes and 200 CPU-minutes (the first run that day took 51 minutes and 398 CPU-minutes). The miss is on signoff/pending.
+For `q` and `im3` the times run from the deck's command file to its log, before their post scripts. The whole `.ci/run` took 55 minutes of wall time and 311 CPU-minutes of user time, against CI's budget of 30 minutes and 200 CPU-minutes (41 minutes and 309 CPU-minutes on 2026-12-24, before the power-up rows). The two power-up runs started 34 minutes in and ran alone for the last 18 minutes, so their rows now come first among the project's own rows. The miss is on signoff/pending.
 
 ## Design summary
 
