@@ -130,34 +130,33 @@ def build_logic(folder):
     )
 
 
-def release_lines(start_us):
-    """Supply lines and the release of rst_n and start: 40 ns into a run from the operating
+def start_conditions(start_us):
+    """Supply, pilot and the release of rst_n and start: 40 ns into a run from the operating
     point, or start_us after a supply ramp from zero."""
     if start_us is None:
-        return {
+        release = 40e-9
+        conditions = {
             "supply": "",
             "pilot_lines": f"Vpilotp sp 0 sin(0 0.05 {PILOT_HZ} 0 0 0)\nVpilotn sn 0 sin(0 -0.05 {PILOT_HZ} 0 0 0)",
-            "release": "4.000000e-08",
-            "release_end": "4.020000e-08",
             "start_level": "{vdd}",
         }
-    release = (RAMP_US + start_us) * 1e-6
-    return {
-        "supply": f"* supply ramp from zero\n.param ramp_start=0 ramp_time={RAMP_US}u",
-        # A source tied to ground holds the far plates of the pins' 10 nF coupling capacitors,
-        # which then charge through the input bias for milliseconds, so it floats here.
-        "pilot_lines": f"Vpilot sp sn sin(0 0.1 {PILOT_HZ} 0 0 0)",
-        "release": f"{release:.6e}",
-        "release_end": f"{release + 0.2e-9:.6e}",
-        "start_level": "0",
-    }
+    else:
+        release = (RAMP_US + start_us) * 1e-6
+        conditions = {
+            "supply": f"* supply ramp from zero\n.param ramp_start=0 ramp_time={RAMP_US}u",
+            # A source tied to ground holds the far plates of the pins' 10 nF coupling capacitors,
+            # which then charge through the input bias for milliseconds, so it floats here.
+            "pilot_lines": f"Vpilot sp sn sin(0 0.1 {PILOT_HZ} 0 0 0)",
+            "start_level": "0",
+        }
+    return dict(conditions, release=f"{release:.6e}", release_end=f"{release + 0.2e-9:.6e}")
 
 
 def transient(folder, vdd, paths, start_us=None):
     stop = STOP_US + (0 if start_us is None else RAMP_US + start_us)
     deck = TRANSIENT.format(
         **paths,
-        **release_lines(start_us),
+        **start_conditions(start_us),
         edge=f"{PERIOD - 0.1e-9:.6e}",
         high=f"{PERIOD / 2 - 0.2e-9:.6e}",
         period=f"{PERIOD:.6e}",

@@ -332,6 +332,6 @@ The `calibration` bench releases `rst_n` 40 ns after an operating point, so noth
 
 The cause is the DAC's fine reference node nq, the gate of XQ and of every switched sixteenth cell, which only the fine reference's half a microamp charges. A copy of the first power-up deck below, with a 20 us wait, that wrote out nq put it at 0.077, 0.153, 0.197 and 0.205 V at 5, 10, 15 and 20 us after the ramp, against 0.206 V at the operating point. Until nq is up, every switched cell of the DAC carries less than its share, so the early trials see a gyrator far below its final gm, which the phase detector reads as a lag (finding 1 of the design review). The `startup` bench does not see this, because it judges the bias mirror and the loops' errors, none of which hangs on nq.
 
-The first power-up runs took the calibration deck's pilot as it stands, two sources tied to ground. They ended on code 127 at every wait from 15 to 25 us. A comparison of node voltages 20 us after the ramp against the operating point showed gm_input's inputs near 0 V and node X at 1.05 V. The ground-tied sources hold the far plates of the fixture's 10 nF coupling capacitors, so the pins can only rise as the input bias ladder's 5 uA charges 20 nF, which takes milliseconds. The power-up benches drive the pilot from one floating source, as `ac`, `startup` and `compression` do, and the README gives the wait for such a source and the estimate for a ground-tied one.
+The first power-up runs took the calibration deck's pilot as it stands, two sources tied to ground. They ended on code 127 at every wait from 15 to 25 us. A comparison of node voltages 20 us after the ramp against the operating point showed gm_input's inputs near 0 V and node X at 1.05 V. The ground-tied sources hold the far plates of the fixture's 10 nF coupling capacitors, so the pins can only rise as the input bias ladder's 5 uA charges 20 nF, which takes milliseconds. The power-up benches drive the pilot from one floating source, as `ac`, `startup` and `compression` do, and the README gives the wait for such a source and the estimate for a ground-tied one. The first run of the 5 us case also stopped without a figure, because code 0 put the notch below the held-code sweep's 30 MHz. The bench now sweeps 10 to 80 MHz again when the least gain lies at an end of the first sweep, and prints the notch at 21.2 MHz.
 
 We made no circuit change. The README asks for `start` at least 20 us after the supply is in range, and the `powerup_wait` bench shows that wait at every corner (codes 63, 107, 126, 13 and 12, equal to the `calibration` bench's codes from the operating point in the CI run of 2026-12-24). CI repeats it at ss_1p08V_m20C, beside `powerup_5us`, which stays as a listed miss. A faster charge of nq, for example a start-up kick on the fine reference, would shorten the wait but is not built.
